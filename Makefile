@@ -1,0 +1,96 @@
+# dormsar build
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+BUILD := build
+LOGIC := $(BUILD)/logic
+CORNERS := tt ss_cold ss_hot ff_hot
+JOBS := 2
+
+export TMPDIR := /tmp
+
+RTL := rtl/sar_logic.sv
+COSIM_RTL := $(RTL) rtl/sar_cosim.sv
+LOGIC_SCRIPTS := scripts/logic/sar_ports.py
+TIMING := $(foreach corner,$(CORNERS),$(LOGIC)/timing/$(corner).spice)
+
+.PHONY: all deps test sine logic logic-check logic-smoke logic-gates-smoke logic-bench logic-reset clean
+
+all: deps logic
+
+# Python packages for the benches, the model and the tests
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt
+	@mkdir -p $(BUILD)
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Tests of the measurement code and the logic
+test: deps logic
+	python3 -m pytest -q tests
+	$(MAKE) logic-bench logic-reset logic-smoke
+
+# Sine record at the typical corner, with its codes and plot
+sine: deps logic
+	signoff sim signoff/dormsar.toml sine --corner tt
+	python3 scripts/show_sine.py build/signoff/dormsar.sim.sine/spec/sine/tt
+
+# Logic views
+logic: $(LOGIC)/sar_cosim.so $(LOGIC)/sar_cosim.spice $(LOGIC)/sar_gates.spice $(TIMING)
+
+$(LOGIC)/sar_logic_synth.v: $(RTL) scripts/logic/synth.tcl
+	@mkdir -p $(LOGIC)
+	yosys -q -l $(LOGIC)/synth.log -c scripts/logic/synth.tcl
+
+$(LOGIC)/timing/%.spice: $(LOGIC)/sar_logic_synth.v scripts/logic/sta_delays.tcl
+	@mkdir -p $(LOGIC)/timing
+	CORNER=$* sta -no_init -exit scripts/logic/sta_delays.tcl > $(LOGIC)/timing/$*.log 2>&1 \
+		|| { cat $(LOGIC)/timing/$*.log >&2; exit 1; }
+	@test -s $@
+
+# vlnggen names its library after a .v source, so with .sv sources it writes
+# a bare ".so", which we rename.
+$(LOGIC)/sar_cosim.so: $(COSIM_RTL)
+	@mkdir -p $(LOGIC)
+	rm -rf $(LOGIC)/.so $(LOGIC)/_obj_dir
+	cd $(LOGIC) && ngspice vlnggen -- -j $(JOBS) --top-module sar_cosim \
+		$(abspath $(COSIM_RTL)) > vlnggen.log 2>&1 < /dev/null
+	@test -f $(LOGIC)/.so || { cat $(LOGIC)/vlnggen.log >&2; echo "vlnggen built no library" >&2; exit 1; }
+	mv $(LOGIC)/.so $@
+
+$(LOGIC)/sar_cosim.spice: $(LOGIC)/sar_cosim.so scripts/logic/write_cosim_spice.py $(LOGIC_SCRIPTS)
+	python3 scripts/logic/write_cosim_spice.py $(LOGIC)/sar_cosim.so $@
+
+$(LOGIC)/sar_gates.spice: $(LOGIC)/sar_logic_synth.v scripts/logic/write_gates_spice.py $(LOGIC_SCRIPTS)
+	python3 scripts/logic/write_gates_spice.py $< $@
+
+# Logic checks
+logic-check: logic-bench logic-reset logic-smoke logic-gates-smoke
+
+$(LOGIC)/bench/sar_logic_tb: $(RTL) tests/logic/sar_logic_tb.sv
+	@mkdir -p $(LOGIC)/bench
+	verilator --binary --timing --timescale 1ns/1ps -j $(JOBS) -Wall -Wno-fatal -Wno-BLKSEQ --Mdir $(LOGIC)/bench \
+		--top-module sar_logic_tb -o sar_logic_tb tests/logic/sar_logic_tb.sv $(RTL) \
+		> $(LOGIC)/bench/build.log 2>&1 || { cat $(LOGIC)/bench/build.log >&2; exit 1; }
+
+$(LOGIC)/reset/sar_reset_tb.vvp: $(RTL) tests/logic/sar_reset_tb.sv
+	@mkdir -p $(LOGIC)/reset
+	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/logic/sar_reset_tb.sv $(RTL)
+
+logic-bench: $(LOGIC)/bench/sar_logic_tb
+	$(LOGIC)/bench/sar_logic_tb
+
+logic-reset: $(LOGIC)/reset/sar_reset_tb.vvp
+	vvp -n $<
+
+logic-smoke: $(LOGIC)/sar_cosim.spice $(LOGIC)/timing/tt.spice
+	@mkdir -p $(LOGIC)/smoke
+	python3 tests/logic/run_smoke.py tests/logic/cosim_smoke.sp $(LOGIC)/smoke/cosim
+
+logic-gates-smoke: $(LOGIC)/sar_gates.spice
+	@mkdir -p $(LOGIC)/smoke
+	python3 tests/logic/run_smoke.py tests/logic/gates_smoke.sp $(LOGIC)/smoke/gates
+
+clean:
+	rm -rf $(BUILD)

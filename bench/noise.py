@@ -1,0 +1,340 @@
+"""Input-referred comparator noise estimate from .noise, plus kT/C of the DAC."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+LSB = 1.6 / 1024
+COMMON_MODES = (0.4, 0.0)
+RESIDUE = 78e-6
+FREQUENCY_START = 1e3
+FREQUENCY_STOP = 1e11
+
+
+class NoiseError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise NoiseError("missing environment: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def run_deck(env, name, body):
+    directory = env["SIGNOFF_DIR"]
+    deck = os.path.join(directory, name + ".sp")
+    log = os.path.join(directory, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(f"* dormsar noise, {name}\n")
+        handle.write(f".include {env['SIGNOFF_HEADER']}\n")
+        handle.write(f".include {env['SIGNOFF_NETLIST']}\n")
+        handle.write(body)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0:
+        raise NoiseError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if re.match(r"\s*Error", line):
+            raise NoiseError(f"{name}: {line.strip()}, see {log}")
+    return text
+
+
+def value(text, name, deck):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if not found:
+        raise NoiseError(f"{deck}: no value for {name}")
+    number = float(found[-1])
+    if not math.isfinite(number):
+        raise NoiseError(f"{deck}: {name} is not finite")
+    return number
+
+
+def read_columns(path, count):
+    if not os.path.exists(path):
+        raise NoiseError(f"missing data file {path}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < count:
+        raise NoiseError(f"{path}: too few points or columns")
+    if not np.all(np.isfinite(data[:, :count])):
+        raise NoiseError(f"{path}: values not finite")
+    return data
+
+
+def bias(vdd):
+    return f"""
+Vdd vdd 0 {vdd}
+Ibp vbp 0 {{iref}}
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ibn vdd vbn {{iref}}
+XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ccmp cmp 0 10f
+Crdy rdy 0 10f
+"""
+
+
+def sweep():
+    return f"dec 50 {FREQUENCY_START:g} {FREQUENCY_STOP:g}"
+
+
+def preamp_deck(vdd, common_mode, tag):
+    # The latch stays in reset (conv low), as it is while the preamp settles.
+    return bias(vdd) + f"""
+.option sparse
+Ven en 0 {vdd}
+Vconv conv 0 0
+Vcm cm 0 {common_mode}
+Vip inp cm dc 0 ac 1
+Vin inn cm dc 0
+Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let pop = v(xcore.pop)
+let pon = v(xcore.pon)
+echo "pop = $&pop"
+echo "pon = $&pon"
+ac {sweep()}
+let gain = vm(xcore.pop, xcore.pon)
+wrdata {tag}_gain.txt gain
+noise v(xcore.pop, xcore.pon) vip {sweep()} 1
+setplot noise1
+wrdata {tag}_spectrum.txt onoise_spectrum inoise_spectrum
+setplot noise2
+print all
+.endc
+.end
+"""
+
+
+def metastable_deck(vdd, pop, pon):
+    # xp and xn shorted in evaluation give the latch's metastable level.
+    return bias(vdd) + f"""
+Ven en 0 {vdd}
+Vconv conv 0 {vdd}
+Vip inp 0 0.4
+Vin inn 0 0.4
+Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
+Vlp xcore.pop 0 {pop}
+Vln xcore.pon 0 {pon}
+Vbal xcore.xlatch.xp xcore.xlatch.xn 0
+
+.control
+op
+let meta = v(xcore.xlatch.xp)
+let clock = v(xcore.clkl)
+echo "meta = $&meta"
+echo "clock = $&clock"
+.endc
+.end
+"""
+
+
+def latch_deck(vdd, pop, pon, level, tag):
+    # The latch is held in evaluation (conv high) with xp and xn forced to the
+    # middle of their rise during integration, so the input pair is saturated
+    # as it is while it charges them. The preamp outputs are forced too, so
+    # only the latch's own noise reaches the output, the difference of the
+    # currents that the two forcing sources absorb.
+    return bias(vdd) + f"""
+.option sparse
+Ven en 0 {vdd}
+Vconv conv 0 {vdd}
+Vip inp 0 0.4
+Vin inn 0 0.4
+Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
+Vlp xcore.pop 0 dc {pop} ac 1
+Vln xcore.pon 0 dc {pon}
+Vxp xcore.xlatch.xp 0 {level}
+Vxn xcore.xlatch.xn 0 {level}
+Hxp currentp 0 Vxp 1
+Hxn currentn 0 Vxn 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let clock = v(xcore.clkl)
+echo "clock = $&clock"
+noise v(currentp, currentn) vlp {sweep()}
+setplot noise1
+wrdata {tag}_spectrum.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+def window_deck(vdd, common_mode, meta):
+    # Integration ends when the outputs' common mode reaches the metastable
+    # level, where the cross-coupled pair takes over.
+    return bias(vdd) + f"""
+Ven en 0 {vdd}
+Vconv conv 0 pulse(0 {vdd} 2n 0.5n 0.5n 100n 200n)
+Vip ips 0 {common_mode + RESIDUE}
+Vin ins 0 {common_mode - RESIDUE}
+Rip ips inp 100
+Rin ins inn 100
+Ctopp inp 0 17p
+Ctopn inn 0 17p
+Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
+
+.control
+save v(xcore.clkl) v(xcore.xlatch.xp) v(xcore.xlatch.xn)
+tran 5p 20n
+let outcm = (v(xcore.xlatch.xp) + v(xcore.xlatch.xn))/2
+meas tran clock_rise when v(xcore.clkl)={vdd / 2} rise=1
+meas tran integration_end when outcm={meta} rise=1
+let window = integration_end - clock_rise
+echo "window = $&window"
+.endc
+.end
+"""
+
+
+def cdac_deck(vdd):
+    # All controls low put every bottom plate on vref, as in tracking.
+    return f"""
+Vref vref 0 {{vref}}
+Vtop top 0 dc 0.4 ac 1
+Xdac top 0 0 0 0 0 0 0 0 0 vref 0 cdac
+
+.control
+ac lin 1 1e6 1e6
+let capacitance = abs(imag(i(vtop)))/(2*pi*1e6)
+echo "capacitance = $&capacitance"
+.endc
+.end
+"""
+
+
+def boxcar(frequency, window):
+    # Power response of an integrator over the window, unity at DC.
+    return np.sinc(frequency * window) ** 2
+
+
+def integrate(frequency, density):
+    return float(np.sum(np.diff(frequency) * (density[1:] + density[:-1]) / 2))
+
+
+def resistor_share(text, deck):
+    totals = dict((name, float(number)) for name, number in
+                  re.findall(r"^(onoise\S*) = (\S+)\s*$", text, re.M))
+    if "onoise_total" not in totals or totals["onoise_total"] <= 0:
+        raise NoiseError(f"{deck}: no onoise_total")
+    resistors = sum(number ** 2 for name, number in totals.items()
+                    if name.startswith("onoise_total_r.") and name.endswith("_thermal"))
+    return resistors / totals["onoise_total"] ** 2
+
+
+def comparator_noise(env, common_mode):
+    vdd = float(env["SIGNOFF_VDD"])
+    directory = env["SIGNOFF_DIR"]
+    tag = f"cm{int(round(common_mode * 1000)):03d}"
+
+    # preamp at balance
+    deck = f"preamp_{tag}"
+    text = run_deck(env, deck, preamp_deck(vdd, common_mode, deck))
+    pop = value(text, "pop", deck)
+    pon = value(text, "pon", deck)
+    share = resistor_share(text, deck)
+    if share < 0.01:
+        raise NoiseError(f"{deck}: the load resistors give {share:.2%} of the noise, "
+                         "so the poly resistor model looks silent")
+    gain_data = read_columns(os.path.join(directory, deck + "_gain.txt"), 2)
+    gain = gain_data[0, 1]
+    spectrum = read_columns(os.path.join(directory, deck + "_spectrum.txt"), 3)
+    frequency = spectrum[:, 0]
+    preamp_density = spectrum[:, 1] ** 2 / gain ** 2
+
+    # latch in evaluation at balance
+    deck = f"meta_{tag}"
+    text = run_deck(env, deck, metastable_deck(vdd, pop, pon))
+    meta = value(text, "meta", deck)
+    clock = value(text, "clock", deck)
+    if clock < 0.9 * vdd:
+        raise NoiseError(f"{deck}: clkl at {clock:.3f} V, the latch is not evaluating")
+    deck = f"latch_{tag}"
+    text = run_deck(env, deck, latch_deck(vdd, pop, pon, meta / 2, deck))
+    clock = value(text, "clock", deck)
+    if clock < 0.9 * vdd:
+        raise NoiseError(f"{deck}: clkl at {clock:.3f} V, the latch is not evaluating")
+    latch_spectrum = read_columns(os.path.join(directory, deck + "_spectrum.txt"), 3)
+    if latch_spectrum.shape[0] != frequency.size or not np.allclose(latch_spectrum[:, 0], frequency):
+        raise NoiseError(f"{deck}: frequency grid differs from the preamp's")
+    latch_density = latch_spectrum[:, 2] ** 2 / gain ** 2
+
+    # integration window
+    deck = f"window_{tag}"
+    text = run_deck(env, deck, window_deck(vdd, common_mode, meta))
+    window = value(text, "window", deck)
+    if not 10e-12 < window < 5e-9:
+        raise NoiseError(f"{deck}: integration window of {window * 1e9:.3f} ns is implausible")
+
+    weight = boxcar(frequency, window)
+    return {
+        "common_mode": common_mode,
+        "gain": gain,
+        "window": window,
+        "resistor_share": share,
+        "preamp": integrate(frequency, preamp_density * weight),
+        "latch": integrate(frequency, latch_density * weight),
+    }
+
+
+def sampling_capacitance(env):
+    netlist = open(env["SIGNOFF_NETLIST"]).read().lower()
+    if "cap_mim_m3_1" not in netlist:
+        raise NoiseError("the cdac netlist has no cap_mim_m3_1")
+    text = run_deck(env, "cdac", cdac_deck(float(env["SIGNOFF_VDD"])))
+    capacitance = value(text, "capacitance", "cdac")
+    if not 1e-12 < capacitance < 100e-12:
+        raise NoiseError(f"cdac: {capacitance * 1e12:.3f} pF is implausible")
+    return capacitance
+
+
+def main():
+    env = environment()
+    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+
+    cases = [comparator_noise(env, common_mode) for common_mode in COMMON_MODES]
+    worst = max(cases, key=lambda case: case["preamp"] + case["latch"])
+
+    capacitance = sampling_capacitance(env)
+    ktc = 2 * BOLTZMANN * kelvin / capacitance
+
+    total = worst["preamp"] + worst["latch"] + ktc
+    figures = {
+        "total_lsb": math.sqrt(total) / LSB,
+        "preamp_lsb": math.sqrt(worst["preamp"]) / LSB,
+        "latch_lsb": math.sqrt(worst["latch"]) / LSB,
+        "ktc_lsb": math.sqrt(ktc) / LSB,
+        "cs_pf": capacitance * 1e12,
+        "worst_cm_v": worst["common_mode"],
+        "preamp_gain": worst["gain"],
+        "window_ns": worst["window"] * 1e9,
+        "resistor_share": worst["resistor_share"],
+    }
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise NoiseError(f"{name} is not finite")
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NoiseError, OSError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

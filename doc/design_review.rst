@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported only faults they could show. A second
+reading of the plan and the specification added the last four cases. The table keeps each
+failing case, its severity, the fix, and the test or run that covers it. A case marked open
+or not built is also listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the MSB step draws 2 pC through pull-ups sized only for the restore in
+       tracking (1.5 kohm). The top plate undershoots to about 0.77 V below its start and
+       recovers with 3.8 ns, leaving about 64 LSB at the next decision.
+     - serious
+     - The pull-ups of one side in parallel, times 2.5 pF, stay at or below 0.7 ns at
+       ss_cold, in a well tied to vref, with decoupling on vref inside the cdac.
+     - dacstep deck at ss_cold (error at the next decision, lowest top plate); function and
+       conversion_time rows
+   * - R2
+     - With both edges of clkl starved, a decision takes about 14 ns at ss_hot and a
+       conversion 132 to 135 ns, against 140 ns.
+     - serious
+     - Only the edges after rdy and conv rise are starved. The window is budgeted as
+       logic plus DAC plus preamplifier recovery, and clkl is gated by conv and conv_d.
+     - bitloop deck (cycle, window, evaluations per conversion); conversion_time row
+   * - R3
+     - rdy lagged cmp by 0.15 ns, less than a flop's setup at ss_n40C_1v60 with its
+       enable mux. A missed bit pulls the wrong side, and d_cosim would not show it.
+     - serious
+     - rdy lags cmp by at least 0.6 ns at ss_cold. Only cmp is stored, and the DAC lines
+       follow from the stored bits. rdy is a clock in the flow's constraints.
+     - ready deck at ss_cold; setup_slack row (flow not built yet)
+   * - R4
+     - done loaded dout on the same rdy edge that stored bit 0. Hold repair in the gates
+       would capture the old bit and lose the LSB of every odd code.
+     - serious
+     - dout and valid load on the falling edge of the tenth rdy.
+     - logic bench codes; sine row; setup_slack and hold_slack rows (flow not built yet)
+   * - R5
+     - With the clear released by en directly, the first conversion ran on a dead bias,
+       swallowed E2 and left E3 about 10 ns of tracking.
+     - serious
+     - The clear is released through a synchronizer on clk, so tracking starts at E1. E2's
+       code is discarded and E3's is the first valid one. The bias settles within 1% in
+       150 ns. An edge during a conversion is ignored and the next code marked not valid.
+     - wake row (en 2 ns before an edge, 1 ns after one and inside the setup window);
+       biaswake deck; logic bench wake and overrun cases
+   * - R6
+     - At done the top plates sit near 0 V, and a boosted gate at vin + vdd puts 2.7 V
+       across gate and drain of the switch at ff_hot.
+     - serious
+     - The DAC clears before smp rises, and the switch turns on in two steps, gate to vdd
+       first. The 1.95 V rule covers gate-source, gate-drain and drain-source.
+     - sampler deck at ff_hot, largest terminal voltage of every device held to 1.95 V by
+       the row sampler_stress
+   * - R7
+     - With 3 x 3 um units and a 30 ohm sampler, alpha is about 0.994 and the crests
+       overrange by 3 LSB.
+     - serious
+     - 4 x 4 um units, a sampler of about 100 ohm, an input pair of at most 15 fF, and
+       alpha of at least 0.997 at ff_hot.
+     - alpha deck and its row at every corner; sine rows
+   * - R8
+     - A full-scale sine clips on one crest with any normal offset, so sndr fails for most
+       draws.
+     - serious
+     - The converter's own full scale is 2 vref alpha. Sine fits leave out saturated codes
+       and count them, and samples are kept off the crests.
+     - sine bench (saturated count); sndr and offset rows (model not built yet)
+   * - C1
+     - The comparator's offset moves with its input common mode, which falls from 0.4 V to
+       0 V during a conversion. A single offset per draw in the model hides the DNL this
+       causes around the MSB transition.
+     - serious
+     - The model takes the comparator's offset at the common mode of each decision, from
+       a mismatch run per draw.
+     - dnl and missing_codes rows (model not built yet)
+   * - C2
+     - The sine and noise benches would use the schematic core even once it is drawn, so a
+       slower extracted bit loop could pass conversion_time.
+     - serious
+     - Once drawn, the core's extracted netlist is what signoff hands to every bench that
+       lists the core. The noise bench needs the preamplifier outputs and clkl labelled
+       in the layout.
+     - conversion_time and noise rows with the layout (not drawn yet)
+   * - C3
+     - With en low the 10 uA into ibias still flows to vss through the diode, so the
+       macro takes about 14 uA in power-down while a deck that sums only the supplies
+       passes.
+     - serious
+     - en low opens the ibias path. The benches feed the pin from a PMOS mirror on vdda,
+       and the power-down current includes the ibias pin.
+     - powerdown row; biaswake deck (pin current with en low)
+   * - C4
+     - Saturated codes are left out of the fit without a check, so a short input range or
+       a logic fault returning 0 or 1023 mid-scale would pass.
+     - serious
+     - The sine bench counts codes of 0 or 1023 whose driven input lies more than 3 LSB
+       inside the nominal range, held to zero, and alpha is held to at least 0.997.
+     - rows sine_saturation and alpha
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - Logic power about 100 uW, not 80
+     - budget corrected
+     - power row
+   * - A power deck over the whole record would take over an hour
+     - average five whole clock periods after one
+     - power row
+   * - A noiseless transistor run against a noisy model spends 0.12 LSB of the agreement gap
+     - the model runs without noise for model_agreement
+     - model_agreement row (model not built yet)
+   * - A latch at a DC operating point has no gain, so .noise misses its noise
+     - hold the latch in evaluation at balance over its regeneration window
+     - noise row, with the latch share printed
+   * - Off-sampler leakage at ff_hot, 20 to 50 nA, about 0.2 LSB over 100 ns
+     - measured in the sampler deck, to be fed to the model
+     - sampler deck
+   * - Both latch buffers can read 1 near metastability and pulse rdy twice
+     - buffers trip well away from the balanced level
+     - bitloop deck with a residue of 0.1 LSB
+   * - A tied latch on an exactly balanced DC input can stall the loop
+     - DC inputs away from transitions, and the overrun rule recovers
+     - wake row, logic bench overrun case
+   * - Tail headroom of a pfet_01v8 pair with both gates at 0.8 V at ss_cold
+     - low-threshold pair, output common mode 0.2 to 0.3 V
+     - preamp deck at ss_cold and ff_hot
+   * - Gate-to-bulk of the main switch reaches 2.7 V
+     - the rule is stated for gate-source, gate-drain and drain-source
+     - sampler deck
+   * - en used raw as the clear gives flops different recovery times
+     - clear released through the synchronizer
+     - logic bench reset case
+   * - Logic flops clocked in power-down cost 0.14 uA each
+     - clk gated with en
+     - powerdown row
