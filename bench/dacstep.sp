@@ -38,6 +38,7 @@ meas tran vrefdec find v(vref) at=$&tdec > /dev/null
 * One unit on one side moves the differential input by vref/512, which is the converter's
 * 1.5625 mV LSB, so a top-plate error converts to LSB at 1.5625 mV.
 let errlsb = (vdec - vfinal)/1.5625e-3
+let errabs = abs(errlsb)
 let alpha = (vtop0 - vfinal)/(vreff*256/512)
 
 * time constant from the last exit of a 1% band
@@ -50,6 +51,7 @@ let droop = (vreff - vrefmin)*1e3
 let droopdec = (vreff - vrefdec)*1e3
 
 echo "step_error_lsb = $&errlsb"
+echo "step_error_abs_lsb = $&errabs"
 echo "top_min_v = $&vtopmin"
 echo "tau_ns = $&tauns"
 echo "alpha_dac = $&alpha"

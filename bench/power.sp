@@ -8,10 +8,12 @@ Vvddd vddd 0 {vdd}
 Vref vref_source 0 {vref}
 Rref vref_source vref 10
 
-* bias current from a PMOS mirror on vdda
+* bias current from a PMOS mirror at the vdda level; the mirror has its own source so that
+* its reference branch is the bench's and is not counted in the macro's pins
+Vbench vbench 0 {vdd}
 Iref mirror 0 {iref}
-XMmirror mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfeed ibias_feed mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmirror mirror mirror vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfeed ibias_feed mirror vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vibias ibias_feed ibias 0
 
 * clock and enable
@@ -40,6 +42,9 @@ Cload8 dout8 0 10f
 Cload9 dout9 0 10f
 Cloadv valid 0 10f
 
+.csparam vdd_volts = {vdd}
+.csparam vref_volts = {vref}
+
 .save i(vvdda) i(vvddd) i(vref) i(vibias) valid
 .tran 0.1n 1.5u
 
@@ -50,10 +55,10 @@ meas tran ianalog avg i(vvdda) from=500n to=1500n
 meas tran idigital avg i(vvddd) from=500n to=1500n
 meas tran ireference avg i(vref) from=500n to=1500n
 meas tran ibiaspin avg i(vibias) from=500n to=1500n
-let analog_uw = -ianalog * vdd * 1e6
-let digital_uw = -idigital * vdd * 1e6
-let reference_uw = -ireference * vref * 1e6
-let bias_uw = ibiaspin * vdd * 1e6
+let analog_uw = -ianalog * vdd_volts * 1e6
+let digital_uw = -idigital * vdd_volts * 1e6
+let reference_uw = -ireference * vref_volts * 1e6
+let bias_uw = ibiaspin * vdd_volts * 1e6
 let total_uw = analog_uw + digital_uw + reference_uw + bias_uw
 echo "analog_uw = $&analog_uw"
 echo "digital_uw = $&digital_uw"

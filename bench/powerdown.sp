@@ -8,10 +8,12 @@ Vvddd vddd 0 {vdd}
 Vref vref_source 0 {vref}
 Rref vref_source vref 10
 
-* bias current from a PMOS mirror on vdda
+* bias current from a PMOS mirror at the vdda level; the mirror has its own source so that
+* its reference branch is the bench's and is not counted in the macro's pins
+Vbench vbench 0 {vdd}
 Iref mirror 0 {iref}
-XMmirror mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfeed ibias_feed mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmirror mirror mirror vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfeed ibias_feed mirror vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vibias ibias_feed ibias 0
 
 * clock and enable

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dormsar.measure import RecordError, sine_fit_record  # noqa: E402
+from dormsar.measure import RecordError, record_delay, sine_fit_record  # noqa: E402
 from dormsar.topbench import PERIOD, corner_env, fixture, main, run_deck, write_deck  # noqa: E402
 from dormsar.waves import falling_edges, pulses, read_bus, read_table, rising_edges  # noqa: E402
 
@@ -21,9 +21,11 @@ LSB = 1.6 / 1024
 FIRST_EDGE = 100e-9
 ENABLE_AT = 50e-9
 
-# The sampler opens about 2.1 ns after the clock edge at the pin (sine run at tt). We set the phase so
-# that every sample falls half a step (5.6 degrees) away from the crests.
-SAMPLE_DELAY = 2.1e-9
+# The sampler opens about 2.1 ns after the clock edge at the pin, and the source impedance with the
+# top-plate capacitance delays the input by about 3.5 ns (sine run at tt), so a code holds the source
+# as it was 1.4 ns before the edge. We set the phase so that every sample falls half a step
+# (5.6 degrees) away from the crests.
+SAMPLE_DELAY = 2.1e-9 - 3.5e-9
 PHASE = math.pi / SAMPLES - 2 * math.pi * FREQUENCY * (FIRST_EDGE + SAMPLE_DELAY)
 
 
@@ -73,7 +75,12 @@ def bench():
     sample_times = np.array([entry[1] for entry in record])
     values = np.array([entry[2] for entry in record])
     result = sine_fit_record(values, CYCLES)
-    inputs = driven(sample_times) / LSB
+
+    # The source impedance and the sampler with the top-plate capacitance delay the input by a few
+    # ns (3.6 ns at tt), which moves a near-crest sample by up to 2 LSB. We take the delay from the
+    # fit and judge each code against the driven input at its delayed instant.
+    delay = record_delay(result["phase_rad"], sample_times[0], FREQUENCY, PHASE)
+    inputs = driven(sample_times - delay) / LSB
     clipped = np.isin(values, (0, 1023))
     inside = clipped & (np.abs(inputs) < 512 - 3)
     conversions = [stop - start for start, stop in pulses(time, table["xdut.conv"], half)]
@@ -92,6 +99,7 @@ def bench():
     print(f"saturated_inside = {int(inside.sum())}")
     print(f"amplitude_lsb = {result['amplitude_lsb']:.3f}")
     print(f"offset_lsb = {result['offset_lsb']:.3f}")
+    print(f"input_delay_ns = {delay * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -54,6 +54,23 @@ def sine_fit_record(codes, cycles, saturated=(0, FULL_CODE)):
     }
 
 
+def record_delay(phase_rad, first_time, frequency, source_phase, limit=10e-9):
+    """Delay of a fitted record behind its source, A sin(2 pi f t + source_phase), in seconds.
+
+    phase_rad is sine_fit_record's phase, for codes taken at first_time and every sampling
+    period after it. The result is wrapped into half a source period either way, and a
+    delay beyond limit raises RecordError, since the codes then can't be matched to the input.
+    """
+    if not all(map(math.isfinite, (phase_rad, first_time, frequency, source_phase))) or frequency <= 0:
+        raise RecordError("record delay needs finite phases and a positive frequency")
+    expected = 2 * math.pi * frequency * first_time + source_phase - math.pi / 2
+    turn = (expected - phase_rad) / (2 * math.pi)
+    delay = (turn - math.floor(turn + 0.5)) / frequency
+    if abs(delay) > limit:
+        raise RecordError(f"codes lie {delay * 1e9:.2f} ns off their input, beyond {limit * 1e9:.1f} ns")
+    return delay
+
+
 def sndr_db(codes, cycles):
     """SNDR of a coherent sine record from a three-parameter fit: signal power over residual power."""
     values = _as_codes(codes, least=8)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dormsar.measure import (RecordError, histogram_dnl, sine_fit_record, sndr_db,
+from dormsar.measure import (RecordError, histogram_dnl, record_delay, sine_fit_record, sndr_db,
                              window_average, worst)
 from dormsar.waves import pulses, read_bus, read_table, rising_edges
 
@@ -62,6 +62,28 @@ def test_fit_refuses_garbled():
     codes[5] = float("nan")
     with pytest.raises(RecordError):
         sine_fit_record(codes, 13)
+
+
+# delay of the codes behind the source
+@pytest.mark.parametrize("delay", [3.5e-9, -2e-9, 0.0])
+def test_record_delay_of_a_delayed_sine(delay):
+    frequency = 13 / 32 * 5e6
+    first = 502e-9
+    times = first + np.arange(32) / 5e6
+    source_phase = -1.2
+    codes = np.round(511.5 + 500 * np.sin(2 * math.pi * frequency * (times - delay) + source_phase))
+    fit = sine_fit_record(codes, 13)
+    assert record_delay(fit["phase_rad"], first, frequency, source_phase) == pytest.approx(delay, abs=0.05e-9)
+
+
+def test_record_delay_refuses_misaligned_and_garbled():
+    frequency = 13 / 32 * 5e6
+    with pytest.raises(RecordError):
+        record_delay(0.0, 0.0, frequency, math.pi / 2 + 2 * math.pi * frequency * 40e-9)
+    with pytest.raises(RecordError):
+        record_delay(float("nan"), 0.0, frequency, 0.0)
+    with pytest.raises(RecordError):
+        record_delay(0.0, 0.0, 0.0, 0.0)
 
 
 # SNDR
