@@ -8,7 +8,45 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-RESULTS
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit bd92ba5 (2026-12-24, 932 s wall time on 8 cores), which ended in SIGNOFF OPEN: every row that failed is on the pending list, because the model, the logic's flow and the layout are not built yet. Every transistor figure is from the schematic, with junction areas and estimated wire loads, since nothing is drawn yet. The sine record below is from the same run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.2981 | LSB | tt | 0.2981 | 0.2981 | met on the schematic |
+| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.388 | LSB | ss_cold | 0.282 | 0.388 | met on the schematic |
+| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 98.693 | ns | ss_cold | 76.912 | 98.693 | met on the schematic |
+| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 |  | LSB |  |  |  | not measured |
+| code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 0.34693 | uA | ff_hot | 0.34693 | 0.34693 | met on the schematic |
+| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.26161 | LSB | ss_hot | 0.26161 | 0.26161 | met on the schematic |
+| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 |  | dB |  |  |  | not measured |
+| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 |  | dB |  |  |  | not measured (stretch) |
+| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 |  | LSB |  |  |  | not measured |
+| missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 |  |  |  |  |  | not measured |
+| untrimmed input-referred offset, reported and not bounded | no limit |  | LSB |  |  |  | not measured (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 239.49 | uW | tt | 239.49 | 239.49 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 239.49 | uW | tt | 239.49 | 239.49 | met on the schematic (stretch) |
+| self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
+| output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| router violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99712 |  | ff_hot | 0.99712 | 0.99791 | met on the schematic |
+| largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
+| rdy behind cmp, the smaller of both decisions | at least 0.6 | 0.73764 | ns | ss_cold | 0.73764 | 0.73764 | met |
+| latch evaluations in one conversion, with conv dropped after the tenth rdy | at least 10, at most 10 | 10 |  | tt | 10 | 10 | met on the schematic |
+| rdy pulses beyond one for each latch evaluation, residue of 0.1 LSB | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| vbn and vbp within 1% of their final values after en rises | at most 150 | 37.266 | ns | ss_cold | 33.888 | 37.266 | met on the schematic |
+| MSB step of one side, settling time constant of the top plate through the pull-ups | at most 0.7 | 0.6477 | ns | ss_cold | 0.6477 | 0.6477 | met on the schematic |
+| top-plate error at the next decision after the MSB step, without redundancy | at most 0.5 | 0.29182 | LSB | ss_cold | 0.29182 | 0.29182 | met on the schematic |
+| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 10.752 | fF | ff_hot | 8.1736 | 10.752 | met |
+| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 787.35 | MHz | ss_hot | 787.35 | 1119.3 | met |
+| tail source's drain-source voltage above its saturation voltage, inputs at 0.4 V | at least 0 | 0.061967 | V | ss_cold | 0.061967 | 0.54357 | met |
+| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.10739 | V | ff_hot | 0.10739 | 0.46108 | met |
+
+![32-sample sine at tt](doc/sine_tt.png)
 
 ## Ports
 
@@ -37,7 +75,7 @@ make sine    # the whole converter on a 32-sample sine at tt: codes, figures and
 make test    # measurement tests, logic bench, reset test and co-simulation smoke runs
 ```
 
-`signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows. It takes about MINUTES minutes on 8 cores. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows. It takes about 15 minutes on 8 cores, most of it the power deck with the logic as standard cells. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## How it works
 
