@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases through it by hand and reported only faults they could show. A second
-reading of the plan and the specification added the last four cases. The table keeps each
-failing case, its severity, the fix, and the test or run that covers it. A case marked open
+The plan was reviewed before design work. The review worked concrete cases through the plan
+and kept only faults it could show with a failing case. A second reading of the plan and the
+specification added the last four cases (C1 to C4). The table keeps each failing case, its
+severity, the fix, and the test or run that covers it. A case marked open
 or not built is also listed in signoff/pending.
 
 .. list-table::
