@@ -76,9 +76,8 @@ def bench():
     values = np.array([entry[2] for entry in record])
     result = sine_fit_record(values, CYCLES)
 
-    # The source impedance and the sampler with the top-plate capacitance delay the input by a few
-    # ns (3.6 ns at tt), which moves a near-crest sample by up to 2 LSB. We take the delay from the
-    # fit and judge each code against the driven input at its delayed instant.
+    # Each code is judged against the driven input at the instant the input network delays it to,
+    # taken from the fit, since the delay moves a near-crest sample by up to 2 LSB.
     delay = record_delay(result["phase_rad"], sample_times[0], FREQUENCY, PHASE)
     inputs = driven(sample_times - delay) / LSB
     clipped = np.isin(values, (0, 1023))

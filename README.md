@@ -62,7 +62,7 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit b
 | vdda, vddd | supply | 1.8 V analog and digital supplies |
 | vss | ground | common ground |
 
-The full scale is 2 vref alpha, where alpha (about 0.997) is the DAC's share of the top-plate capacitance, so a 1.6 Vpp input just reaches the ends of the code range.
+The full scale is 2 vref alpha, where alpha (0.9971 to 0.9979 over the corners in the results table's run) is the DAC's share of the top-plate capacitance. A 1.6 Vpp input therefore reaches 1 to 1.5 LSB past each end of the code range at its crests, which is why the sine record keeps its samples off the crests.
 
 ## Getting started
 

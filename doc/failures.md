@@ -36,13 +36,13 @@ Every code in the first Verilator bench run came out 0. Variables declared with 
 The first gate-level run, with a 200 ns clock and every node saved, covered about 39 ns of simulated time in 2 minutes and used 2.8 GB. The smoke decks now use a 110 ns clock and save only the nodes they read.
 
 ## preamp: gain of 1.6 with a small input pair
-The first PMOS pair, W=4, gave a low-frequency gain of 1.6 into the res_high_po loads (preamp deck). The pair was widened and the loads raised as far as the output common mode allows at ss_cold; the gain is now 1.9 to 3.1 over the corners, below the aim of about 5. The load resistor and the tail's headroom at 1.7 V bound it, and this is the topology's limit at this supply.
+The first PMOS pair, W=4, gave a low-frequency gain of 1.6 into the res_high_po loads (preamp deck). The pair was widened and the loads raised as far as the output common mode allows at ss_cold; the gain is now 1.9 to 3.1 over the corners (preamp deck, signoff sim at the four corners on commit 0a0b169's circuits), below the aim of about 5. The load resistor and the tail's headroom at 1.7 V bound it, and this is the topology's limit at this supply.
 
 ## preamp: pair in triode at ff_hot
 With the pair's n-wells tied to the tail node, at ff_hot the body effect was lost, the threshold fell and the tail source went into triode near the 0.4 V common mode (preamp deck). The wells now go to vdd.
 
 ## latch: noise from a shorted metastable point
-The first noise estimate took the latch's small-signal point with its outputs shorted at the metastable level and read 11.9 LSB (noise bench, ss_hot): at that point the regenerating pair amplifies its own noise without bound, which is not how the latch decides. The bench now holds the latch in evaluation with its integrating nodes forced to the middle of their rise, where the input pair is what sets the noise, and takes the current difference of the two forcing sources; the latch was resized and its part is 0.19 LSB.
+The first noise estimate took the latch's small-signal point with its outputs shorted at the metastable level and read 11.9 LSB (noise bench, ss_hot): at that point the regenerating pair amplifies its own noise without bound, which is not how the latch decides. The bench now holds the latch in evaluation with its integrating nodes forced to the middle of their rise, where the input pair is what sets the noise, and takes the current difference of the two forcing sources; the latch was resized and its part is 0.19 LSB (noise bench, ss_hot, during the core's design before commit 7d2a35b).
 
 ## core: power-down leakage from short-channel PMOS
 PMOS at L=0.15 in the core leaked 748 nA at ff_hot with enable low (core block deck). Those devices are now L=0.18.
@@ -51,10 +51,10 @@ PMOS at L=0.15 in the core leaked 748 nA at ff_hot with enable low (core block d
 The inverters after the latch tripped while both outputs sat at the balanced level during regeneration, and rdy fired early (bitloop deck). They now have low-threshold pull-ups and long pull-downs, so they switch only on a decided output.
 
 ## ready: lag too long
-The first ready block put 1.47 ns between cmp and rdy with an added capacitor, which stretched each bit cycle (ready deck, tt). The capacitor was removed; the lag is now 0.74 ns at ss_cold, above the 0.6 ns floor, and 0.59 ns at tt.
+The first ready block put 1.47 ns between cmp and rdy with an added capacitor, which stretched each bit cycle (ready deck, tt). The capacitor was removed; the lag is now 0.74 ns at ss_cold, above the 0.6 ns floor (row ready_lag, .ci/run of commit bd92ba5), and 0.59 ns at tt (ready deck during the core's design).
 
 ## delay: decision window too long
-The first current-starved delay gave a 7.67 ns window (bitloop deck), and a conversion took too long. Its capacitor Crd was trimmed; the bit cycle is now 8.2 to 10.8 ns over the corners.
+The first current-starved delay gave a 7.67 ns window (bitloop deck), and a conversion took too long. Its capacitor Crd was trimmed; the bit cycle is now 8.2 to 10.8 ns over the corners (bitloop deck at the four corners, during the core's design before commit 7d2a35b).
 
 ## bitloop deck: an eleventh evaluation
 The first bitloop deck counted 11 evaluations. The extra one was the deck's own stand-in for the logic, which did not stop clkl after the tenth rdy; the stand-in was corrected and the core gives 10.
@@ -63,7 +63,7 @@ The first bitloop deck counted 11 evaluations. The extra one was the deck's own 
 The power and powerdown decks first fed the ibias mirror from the vdda source itself, so the bench's own 10 uA reference branch was counted in the analog supply. The mirror now has its own source at the vdda level, and only the ibias pin's current is counted for the bias.
 
 ## sine bench: saturation judged at the wrong instant
-The first full sign-off run counted two saturated codes inside the nominal range at ss_cold and ss_hot (row sine_saturation). The bench compared each code with the driven input at the instant smp fell, but the 100 ohm source and the sampler charging the 16 pF top plate delay the input by 3.5 ns at tt and 4.9 ns at ss_hot, which moves a near-crest sample by up to 2.3 LSB. The codes themselves were right. The bench now takes the delay from the fit's phase, judges each code against the driven input at its delayed instant, and fails a record that lies more than 10 ns off its input. The sampling phase was moved by the same delay, so the samples sit 5.6 degrees off the crests as intended and none saturates at tt.
+The first full sign-off run counted two saturated codes inside the nominal range at ss_cold and ss_hot (row sine_saturation). The bench compared each code with the driven input at the instant smp fell, but the 100 ohm source and the sampler charging the 16 pF top plate delay the input by 3.5 ns at tt and 4.9 ns at ss_hot (fit of that run's codes at commit 0a0b169), which moves a near-crest sample by up to 2.3 LSB. The codes themselves were right. The bench now takes the delay from the fit's phase, judges each code against the driven input at its delayed instant, and fails a record that lies more than 10 ns off its input. The sampling phase was moved by the same delay, so the samples sit 5.6 degrees off the crests as intended and none saturates at tt.
 
 ## power deck: supply voltage not visible in the control block
 The first power run (15 minutes at tt) ended with no figure, because the deck's control block used the parameters vdd and vref, which ngspice does not pass to it. They are now handed over with .csparam.
