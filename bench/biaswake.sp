@@ -18,7 +18,7 @@ Xdut ibias en vbp vbn vddb 0 bias
 
 * vbp load: the preamp tail into a diode
 Vtail vdd vddt 0
-xtail tailn vbp vddt vddt sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail tailn vbp vddt vddt sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtload tailn tailn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_vbp vbp 0 100f
 

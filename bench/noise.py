@@ -74,7 +74,7 @@ def bias(vdd):
     return f"""
 Vdd vdd 0 {vdd}
 Ibp vbp 0 {{iref}}
-XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Ibn vdd vbn {{iref}}
 XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ccmp cmp 0 10f

@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vpre vddp 0 {vdd}
 Ibp vbp 0 {iref}
-XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * differential input through the source impedance
 Vcm cm 0 0.4

@@ -67,3 +67,15 @@ The first full sign-off run counted two saturated codes inside the nominal range
 
 ## power deck: supply voltage not visible in the control block
 The first power run (15 minutes at tt) ended with no figure, because the deck's control block used the parameters vdd and vref, which ngspice does not pass to it. They are now handed over with .csparam.
+
+## preamp: gain that falls with common mode
+With the pair at W=10 L=0.35 and 25 uA, the gain fell from 2.34 at 0.4 V common mode to 2.21 at 0 V at tt, 1.87 to 1.64 at ff_hot (preamp deck, `signoff sim` at tt, ss_cold and ff_hot). The short pair's output conductance rises as its drain-source voltage shrinks, so the latch's share of the offset moved between decisions. We tried four pairs at 10 uA into 50 kohm loads (preamp deck, scratch copies, tt, ss_cold and ff_hot):
+
+| Pair | Gain droop tt | Gain droop ff_hot | Tail margin ss_cold |
+|---|---|---|---|
+| W=10 L=0.35 | 10% | 20% | +0.082 V |
+| W=8.75 L=0.4 | 4.7% | 10% | +0.032 V |
+| W=8 L=0.45, 7.5 uA, 65 kohm | 1.9% | 5.4% | +0.001 V |
+| W=7 L=0.5 | -0.8% | 2.0% | -0.034 V |
+
+Only L=0.5 keeps the gain flat, and it left the tail source in triode with both gates at 0.8 V at ss_cold. Less current (7.5 uA) gained 5 mV, and a body tied to the tail lost the pair's headroom at ff_hot, as before. The fix is a bias diode and tail of W=16 L=1, four times the old density, which saturate about 0.1 V lower: the tail margin is now +0.067 V at ss_cold and the gain 2.85 to 2.88 at tt, 2.28 to 2.33 at ff_hot, with 263 MHz of bandwidth at ss_hot (preamp deck, scratch runs J at the four corners).
