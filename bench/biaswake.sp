@@ -18,7 +18,7 @@ Xdut ibias en vbp vbn vddb 0 bias
 
 * vbp load: the preamp tail into a diode
 Vtail vdd vddt 0
-xtail tailn vbp vddt vddt sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail tailn vbp vddt vddt sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtload tailn tailn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_vbp vbp 0 100f
 

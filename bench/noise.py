@@ -3,10 +3,15 @@
 import math
 import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dormsar.measure import RecordError  # noqa: E402
+from dormsar.runner import corner_env, run_deck  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 LSB = 1.6 / 1024
@@ -16,57 +21,63 @@ FREQUENCY_START = 1e3
 FREQUENCY_STOP = 1e11
 
 
-class NoiseError(Exception):
-    pass
+# nets of the extracted core that the decks drive or probe, as its labels name them
+CORE_NETS = ("pop", "pon", "clkl", "xlatch_xp", "xlatch_xn")
 
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
+def require_extracted_core(path):
+    """The decks force and probe the drawn core's inner nets, so a schematic core stops the bench."""
+    body, inside = [], False
+    for line in Path(path).read_text(errors="replace").lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and not line.startswith("*"):
+            body.append(words)
+    if not body:
+        raise RecordError(f"{path}: no subcircuit core")
+    blocks = [words[0] for words in body if words[0].startswith("x")
+              and [word for word in words if "=" not in word][-1] in ("preamp", "latch")]
+    if blocks:
+        raise RecordError(f"{path}: the core holds the schematic blocks {', '.join(blocks)}; "
+                          "the noise bench needs the extracted preamplifier and latch")
+    nets = {word for words in body for word in words[1:] if "=" not in word}
+    missing = [net for net in CORE_NETS if net not in nets]
     if missing:
-        raise NoiseError("missing environment: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
+        raise RecordError(f"{path}: the extracted core has no net {', '.join(missing)}; "
+                          "the layout must label them")
 
 
-def run_deck(env, name, body):
-    directory = env["SIGNOFF_DIR"]
-    deck = os.path.join(directory, name + ".sp")
-    log = os.path.join(directory, name + ".log")
+def run_noise_deck(env, name, body):
+    deck = env["dir"] / f"{name}.sp"
     with open(deck, "w") as handle:
         handle.write(f"* dormsar noise, {name}\n")
-        handle.write(f".include {env['SIGNOFF_HEADER']}\n")
-        handle.write(f".include {env['SIGNOFF_NETLIST']}\n")
+        handle.write(f".include {env['header']}\n")
+        handle.write(f".include {env['netlist']}\n")
         handle.write(body)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if result.returncode != 0:
-        raise NoiseError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if re.match(r"\s*Error", line):
-            raise NoiseError(f"{name}: {line.strip()}, see {log}")
-    return text
+    return run_deck(deck).read_text(errors="replace")
 
 
 def value(text, name, deck):
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
     if not found:
-        raise NoiseError(f"{deck}: no value for {name}")
+        raise RecordError(f"{deck}: no value for {name}")
     number = float(found[-1])
     if not math.isfinite(number):
-        raise NoiseError(f"{deck}: {name} is not finite")
+        raise RecordError(f"{deck}: {name} is not finite")
     return number
 
 
 def read_columns(path, count):
     if not os.path.exists(path):
-        raise NoiseError(f"missing data file {path}")
+        raise RecordError(f"missing data file {path}")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] < count:
-        raise NoiseError(f"{path}: too few points or columns")
+        raise RecordError(f"{path}: too few points or columns")
     if not np.all(np.isfinite(data[:, :count])):
-        raise NoiseError(f"{path}: values not finite")
+        raise RecordError(f"{path}: values not finite")
     return data
 
 
@@ -74,7 +85,7 @@ def bias(vdd):
     return f"""
 Vdd vdd 0 {vdd}
 Ibp vbp 0 {{iref}}
-XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ibn vdd vbn {{iref}}
 XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ccmp cmp 0 10f
@@ -128,11 +139,11 @@ Vin inn 0 0.4
 Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
 Vlp xcore.pop 0 {pop}
 Vln xcore.pon 0 {pon}
-Vbal xcore.xlatch.xp xcore.xlatch.xn 0
+Vbal xcore.xlatch_xp xcore.xlatch_xn 0
 
 .control
 op
-let meta = v(xcore.xlatch.xp)
+let meta = v(xcore.xlatch_xp)
 let clock = v(xcore.clkl)
 echo "meta = $&meta"
 echo "clock = $&clock"
@@ -156,8 +167,8 @@ Vin inn 0 0.4
 Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
 Vlp xcore.pop 0 dc {pop} ac 1
 Vln xcore.pon 0 dc {pon}
-Vxp xcore.xlatch.xp 0 {level}
-Vxn xcore.xlatch.xn 0 {level}
+Vxp xcore.xlatch_xp 0 {level}
+Vxn xcore.xlatch_xn 0 {level}
 Hxp currentp 0 Vxp 1
 Hxn currentn 0 Vxn 1
 
@@ -190,9 +201,9 @@ Ctopn inn 0 17p
 Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
 
 .control
-save v(xcore.clkl) v(xcore.xlatch.xp) v(xcore.xlatch.xn)
+save v(xcore.clkl) v(xcore.xlatch_xp) v(xcore.xlatch_xn)
 tran 5p 20n
-let outcm = (v(xcore.xlatch.xp) + v(xcore.xlatch.xn))/2
+let outcm = (v(xcore.xlatch_xp) + v(xcore.xlatch_xn))/2
 meas tran clock_rise when v(xcore.clkl)={vdd / 2} rise=1
 meas tran integration_end when outcm={meta} rise=1
 let window = integration_end - clock_rise
@@ -231,25 +242,25 @@ def resistor_share(text, deck):
     totals = dict((name, float(number)) for name, number in
                   re.findall(r"^(onoise\S*) = (\S+)\s*$", text, re.M))
     if "onoise_total" not in totals or totals["onoise_total"] <= 0:
-        raise NoiseError(f"{deck}: no onoise_total")
+        raise RecordError(f"{deck}: no onoise_total")
     resistors = sum(number ** 2 for name, number in totals.items()
                     if name.startswith("onoise_total_r.") and name.endswith("_thermal"))
     return resistors / totals["onoise_total"] ** 2
 
 
 def comparator_noise(env, common_mode):
-    vdd = float(env["SIGNOFF_VDD"])
-    directory = env["SIGNOFF_DIR"]
+    vdd = env["vdd"]
+    directory = env["dir"]
     tag = f"cm{int(round(common_mode * 1000)):03d}"
 
     # preamp at balance
     deck = f"preamp_{tag}"
-    text = run_deck(env, deck, preamp_deck(vdd, common_mode, deck))
+    text = run_noise_deck(env, deck, preamp_deck(vdd, common_mode, deck))
     pop = value(text, "pop", deck)
     pon = value(text, "pon", deck)
     share = resistor_share(text, deck)
     if share < 0.01:
-        raise NoiseError(f"{deck}: the load resistors give {share:.2%} of the noise, "
+        raise RecordError(f"{deck}: the load resistors give {share:.2%} of the noise, "
                          "so the poly resistor model looks silent")
     gain_data = read_columns(os.path.join(directory, deck + "_gain.txt"), 2)
     gain = gain_data[0, 1]
@@ -259,27 +270,27 @@ def comparator_noise(env, common_mode):
 
     # latch in evaluation at balance
     deck = f"meta_{tag}"
-    text = run_deck(env, deck, metastable_deck(vdd, pop, pon))
+    text = run_noise_deck(env, deck, metastable_deck(vdd, pop, pon))
     meta = value(text, "meta", deck)
     clock = value(text, "clock", deck)
     if clock < 0.9 * vdd:
-        raise NoiseError(f"{deck}: clkl at {clock:.3f} V, the latch is not evaluating")
+        raise RecordError(f"{deck}: clkl at {clock:.3f} V, the latch is not evaluating")
     deck = f"latch_{tag}"
-    text = run_deck(env, deck, latch_deck(vdd, pop, pon, meta / 2, deck))
+    text = run_noise_deck(env, deck, latch_deck(vdd, pop, pon, meta / 2, deck))
     clock = value(text, "clock", deck)
     if clock < 0.9 * vdd:
-        raise NoiseError(f"{deck}: clkl at {clock:.3f} V, the latch is not evaluating")
+        raise RecordError(f"{deck}: clkl at {clock:.3f} V, the latch is not evaluating")
     latch_spectrum = read_columns(os.path.join(directory, deck + "_spectrum.txt"), 3)
     if latch_spectrum.shape[0] != frequency.size or not np.allclose(latch_spectrum[:, 0], frequency):
-        raise NoiseError(f"{deck}: frequency grid differs from the preamp's")
+        raise RecordError(f"{deck}: frequency grid differs from the preamp's")
     latch_density = latch_spectrum[:, 2] ** 2 / gain ** 2
 
     # integration window
     deck = f"window_{tag}"
-    text = run_deck(env, deck, window_deck(vdd, common_mode, meta))
+    text = run_noise_deck(env, deck, window_deck(vdd, common_mode, meta))
     window = value(text, "window", deck)
     if not 10e-12 < window < 5e-9:
-        raise NoiseError(f"{deck}: integration window of {window * 1e9:.3f} ns is implausible")
+        raise RecordError(f"{deck}: integration window of {window * 1e9:.3f} ns is implausible")
 
     weight = boxcar(frequency, window)
     return {
@@ -293,19 +304,20 @@ def comparator_noise(env, common_mode):
 
 
 def sampling_capacitance(env):
-    netlist = open(env["SIGNOFF_NETLIST"]).read().lower()
+    netlist = open(env["netlist"]).read().lower()
     if "cap_mim_m3_1" not in netlist:
-        raise NoiseError("the cdac netlist has no cap_mim_m3_1")
-    text = run_deck(env, "cdac", cdac_deck(float(env["SIGNOFF_VDD"])))
+        raise RecordError("the cdac netlist has no cap_mim_m3_1")
+    text = run_noise_deck(env, "cdac", cdac_deck(env["vdd"]))
     capacitance = value(text, "capacitance", "cdac")
     if not 1e-12 < capacitance < 100e-12:
-        raise NoiseError(f"cdac: {capacitance * 1e12:.3f} pF is implausible")
+        raise RecordError(f"cdac: {capacitance * 1e12:.3f} pF is implausible")
     return capacitance
 
 
 def main():
-    env = environment()
-    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+    env = corner_env()
+    require_extracted_core(env["netlist"])
+    kelvin = env["temp"] + 273.15
 
     cases = [comparator_noise(env, common_mode) for common_mode in COMMON_MODES]
     worst = max(cases, key=lambda case: case["preamp"] + case["latch"])
@@ -327,7 +339,7 @@ def main():
     }
     for name, number in figures.items():
         if not math.isfinite(number):
-            raise NoiseError(f"{name} is not finite")
+            raise RecordError(f"{name} is not finite")
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
 
@@ -335,6 +347,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (NoiseError, OSError, ValueError) as error:
+    except (RecordError, OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,14 @@
-* dormsar preamp bench
+* dormsar preamp bench on the core
 
-.include circuit/preamp.sp
-.include circuit/latch.sp
-
-* supplies and bias
+* supplies
 Vdd vdd 0 {vdd}
-Vpre vddp 0 {vdd}
+Vcore vddc 0 {vdd}
+
+* bias lines
 Ibp vbp 0 {iref}
-XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ibn vdd vbn {iref}
+XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * differential input through the source impedance
 Vcm cm 0 0.4
@@ -16,22 +17,37 @@ Vin ins cm dc 0 ac 0.5 180
 Rsp ips inp 100
 Rsn ins inn 100
 
-* preamp loaded by a latch in reset
-Xdut inp inn outp outn vbp vddp 0 preamp
-Xload outp outn clkl lp ln vdd 0 latch
-Vclk clkl 0 0
+* conv low and en high keep clkl low, so the preamp drives a latch in reset
+Ven en 0 {vdd}
+Vconv conv 0 0
+Xcore inp inn conv en vbp vbn cmp rdy vddc 0 core
+Ccmp cmp 0 10f
+Crdy rdy 0 10f
+
+* saturation replicas
+* Devices inside the core are renumbered once it is extracted, so vdsat
+* comes from copies of the tail and of XMinp in this deck. Their sizes are
+* those of circuit/preamp.sp and must follow it. The terminals are held at
+* the real devices' voltages through VCVS, which load no core net.
+Vrep vddr 0 {vdd}
+Ertail rtaild 0 xcore.xpreamp.tail 0 1
+XRtail rtaild vbp vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Erpairg rpairg 0 inp 0 1
+Erpairs rpairs 0 xcore.xpreamp.tail 0 1
+Erpaird rpaird 0 xcore.pon 0 1
+XRpair rpaird rpairg rpairs vddr sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 m=4 mult=4 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
 .control
 set filetype=binary
 
 * 0.4 V common mode
 op
-let outcm = (v(outp)+v(outn))/2
-let tail = -i(vpre)*1e6
+let outcm = (v(xcore.pop) + v(xcore.pon))/2
+let tail = i(ertail)*1e6
 set outcm04 = $&outcm
 set tailua = $&tail
 ac dec 40 1e4 1e10
-let vdm = vm(outp,outn)
+let vdm = vm(xcore.pop, xcore.pon)
 let gain = vdm[0]
 let vnorm = vdm/vdm[0]
 meas ac bw_cm04 when vnorm=0.7071 fall=1
@@ -44,14 +60,14 @@ set cin04 = $&cin_cm04
 * 0 V common mode
 alter vcm dc=0
 op
-let outcm = (v(outp)+v(outn))/2
+let outcm = (v(xcore.pop) + v(xcore.pon))/2
 set outcm00 = $&outcm
-let pairvds = @m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]
-let pairvdsat = @m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pairvds = v(xcore.xpreamp.tail) - v(xcore.pon)
+let pairvdsat = abs(@m.xrpair.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pairmargin = pairvds - pairvdsat
 set pairmargin00 = $&pairmargin
 ac dec 40 1e4 1e10
-let vdm = vm(outp,outn)
+let vdm = vm(xcore.pop, xcore.pon)
 let gain = vdm[0]
 let vnorm = vdm/vdm[0]
 meas ac bw_cm00 when vnorm=0.7071 fall=1
@@ -64,10 +80,10 @@ set cin00 = $&cin_cm00
 * headroom with both gates at 0.8 V
 alter vcm dc=0.8
 op
-let tailvds = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds]
-let tailvdsat = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
-let pairvds = @m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]
-let pairvdsat = @m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tailvds = v(vddc) - v(xcore.xpreamp.tail)
+let tailvdsat = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
+let pairvds = v(xcore.xpreamp.tail) - v(xcore.pon)
+let pairvdsat = abs(@m.xrpair.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tailmargin = tailvds - tailvdsat
 let pairmargin = pairvds - pairvdsat
 

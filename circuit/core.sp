@@ -23,13 +23,6 @@ Xlatch pop pon clkl outp outn vdd vss latch
 Xready outp outn cmp rdy vbn vdd vss ready
 Xdelay rdy conven clkl vbn vbp vdd vss delay
 
-* wire loads
-Cw_inp inp vss 1f $ wire load estimate, ports placed at the input pair
-Cw_inn inn vss 1f $ wire load estimate, ports placed at the input pair
-Cw_pop pop vss 3f $ wire load estimate
-Cw_pon pon vss 3f $ wire load estimate
-Cw_outp outp vss 3f $ wire load estimate
-Cw_outn outn vss 3f $ wire load estimate
-Cw_clkl clkl vss 5f $ wire load estimate
+* Wire loads come from the extracted layout (layout/core.py), not from estimates here.
 
 .ends core

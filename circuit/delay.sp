@@ -33,8 +33,5 @@ XMg3n g2 conv vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XMckp clkl clkn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the latch clock inverter and wire
 XMckn clkl clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the latch clock inverter and wire
 
-* wire loads
-Cw_rs rs vss 1f $ wire load estimate
-Cw_cs cs vss 1f $ wire load estimate
 
 .ends delay

@@ -6,21 +6,24 @@
 * L=0.15 leaks about 48 nA per um at ff_hot. The pair and the cross-coupled
 * PMOS sit behind the tail, so they stay at L=0.15.
 
+* Devices drawn in halves are written as their fingers (w is one finger, m the
+* count), because the kit's model bins on the finger's width.
+
 * clock inverter
-XMckp clkb clkl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the tail on within about 50 ps
-XMckn clkb clkl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four reset gates
+XMckp clkb clkl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail on within about 50 ps
+XMckn clkb clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives four reset gates
 
 * tail switch
-XMtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pair, so the tail drop keeps the pair saturated while it integrates
+XMtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pair, so the tail drop keeps the pair saturated while it integrates
 
 * input pair
 * A higher inp starves its own drain, so the xp side wins.
-XMinp dn inp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm sets the latch noise, about 5 fF on each preamp output
-XMinn dp inn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMinp
+XMinp dn inp tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm sets the latch noise, about 5 fF on each preamp output
+XMinn dp inn tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMinp
 
 * regeneration
-XMcpp xp xn dp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so dp stays low enough for the pair to stay saturated
-XMcpn xn xp dn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMcpp
+XMcpp xp xn dp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so dp stays low enough for the pair to stay saturated
+XMcpn xn xp dn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XMcpp
 XMcnp xp xn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the regeneration gm with XMcpp
 XMcnn xn xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMcnp
 
@@ -45,9 +48,5 @@ XMopn outp xpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMonp outn xnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMopp
 XMonn outn xnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMopn
 
-* wire loads
-Cw_xp xp vss 2f $ wire load estimate
-Cw_xn xn vss 2f $ wire load estimate
-Cw_clkb clkb vss 2f $ wire load estimate
 
 .ends latch

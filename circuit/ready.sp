@@ -36,7 +36,5 @@ XMys ys vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 XMrp rdy y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the register clock and the delay
 XMrn rdy y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the register clock and the delay
 
-* wire loads
-Cw_y y vss 1f $ wire load estimate
 
 .ends ready

@@ -91,7 +91,8 @@ or not built is also listed in signoff/pending.
      - Once drawn, the core's extracted netlist is what signoff hands to every bench that
        lists the core. The noise bench needs the preamplifier outputs and clkl labelled
        in the layout.
-     - conversion_time and noise rows with the layout (not drawn yet)
+     - conversion_time and noise rows on the extracted core; the noise bench stops on a
+       schematic core or a missing label (tests/test_noise_core.py)
    * - C3
      - With en low the 10 uA into ibias still flows to vss through the diode, so the
        macro takes about 14 uA in power-down while a deck that sums only the supplies
@@ -151,3 +152,66 @@ Minor findings
    * - Logic flops clocked in power-down cost 0.14 uA each
      - clk gated with en
      - powerdown row
+
+Review of the whole converter
+-----------------------------
+
+The whole converter on its schematic (commit 0a1b709) was reviewed by reading the circuit
+files and the logic, by a clean-clone CI run, by the waveforms of one conversion at tt and
+ss_cold, and by cases run outside CI. A reading of the plan for the drawn core added N1 to N3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - Over 20 draws at tt the comparator's offset spanned -23 to +18 mV and moved by up to
+       0.49 LSB between the first decision's common mode (0.4 V) and the last (0 V), because
+       the preamplifier's gain fell 6% over that range and divided the latch's own offset.
+     - The input pair at L=0.5 keeps the gain within 2% over the common-mode range at every
+       corner, with a wider tail and bias diode for its headroom. The split devices are
+       simulated as their drawn fingers, with mult for their mismatch.
+     - row offset_step over 20 draws at tt on the extracted core (offset bench)
+   * - V2
+     - Alpha had 1.8 fF of room at ff_hot, and the drawn input wiring lands on the top plates.
+     - The core's input ports are placed at the input pair, and the gain comes from the
+       loads rather than from gate area.
+     - row alpha on the extracted core
+   * - V3
+     - The ready and preamp decks included the part files, so once drawn their rows would
+       judge schematics without wire loads.
+     - Both decks instantiate the core and probe its ports and labelled nets. The part decks
+       stay in bench/parts as design aids, without rows.
+     - rows ready_lag and preamp_* on the extracted core
+   * - V4
+     - bench/noise.py kept its own environment check, ngspice runner and error class.
+     - One copy of each in dormsar/runner.py and dormsar/measure.py.
+     - noise row (bench runs through the shared runner)
+   * - V5
+     - The power and power-down decks repeated one fixture.
+     - bench/fixture/power.sp, included by both.
+     - power and powerdown_current rows
+   * - V6
+     - `make sine` stopped with Error 1 before the plot, because signoff sim exits non-zero
+       while model_agreement is unmeasured.
+     - The job reports signoff's verdict and goes on to the codes and the plot. Its own
+       status is that of the record, which fails when codes are missing or short.
+     - `make sine` on a clean clone
+   * - N1
+     - The layout fault planned for core_conversion_time could not fail it, since the loop
+       had about 38 ns of room at ss_cold.
+     - The layout fault is aimed at alpha: an input-pair dummy tied to an input.
+     - fault dummy_on_input
+   * - N2
+     - An offset ramp over microseconds would take about 250 s a draw, and the model and its
+       fault would run it again for every draw.
+     - The offset bench bisects over short transients of one decision each.
+     - offset bench run time, CI wall time in the README
+   * - N3
+     - A signed agreement figure is negative at ss_cold and would fail.
+     - rms_gap_lsb is the magnitude of the difference.
+     - row model_agreement (model not built yet)

@@ -1,30 +1,14 @@
 """Decks of the whole converter for the command benches (sine, wake)."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 from .measure import RecordError
+from .runner import corner_env, run_deck  # noqa: F401  (sine and wake take them from here)
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 200e-9
 OUTPUTS = [f"dout{bit}" for bit in range(10)] + ["valid"]
-
-
-def corner_env():
-    """The corner's settings from signoff's environment; a missing one stops the bench."""
-    names = ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RecordError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
 
 
 def logic_files(corner, view="cosim"):
@@ -99,20 +83,6 @@ def write_deck(env, name, body, tstop, saves, view="cosim"):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(text) + "\n")
     return deck
-
-
-def run_deck(deck, limit_lines=40):
-    """Run ngspice in the deck's folder; a failed run raises with the end of its log."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    failed = status != 0 or "Simulation interrupted" in text or "\nError" in text
-    if failed or "doAnalyses" in text or "Transient solution failed" in text:
-        tail = "\n".join(text.splitlines()[-limit_lines:])
-        raise RecordError(f"ngspice failed on {deck.name} (exit {status}):\n{tail}")
-    return log
 
 
 def main(bench):

@@ -173,7 +173,15 @@ def read_subckt(path, name):
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
         positional = [word for word in words[1:] if "=" not in word]
-        devices[words[0]] = (positional[-1], positional[:-1], {key: float(value) for key, value in params.items()})
+        size = {key: float(value) for key, value in params.items()}
+        # w is one finger and m the count of fingers drawn, so a layout that
+        # splits a device reads its whole width here and checks its fingers
+        # against "finger" and "m".
+        size["finger"] = size.get("w", 0.0)
+        size["m"] = size.get("m", 1.0)
+        if "w" in size:
+            size["w"] = round(size["w"] * size["m"], 6)
+        devices[words[0]] = (positional[-1], positional[:-1], size)
     if not devices:
         raise ValueError(f"no devices of subcircuit {name} in {path}")
     return devices

@@ -1,0 +1,3 @@
+* a netlist without the core
+.subckt cdac top vss
+.ends

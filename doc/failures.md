@@ -79,3 +79,9 @@ With the pair at W=10 L=0.35 and 25 uA, the gain fell from 2.34 at 0.4 V common 
 | W=7 L=0.5 | -0.8% | 2.0% | -0.034 V |
 
 Only L=0.5 keeps the gain flat, and it left the tail source in triode with both gates at 0.8 V at ss_cold. Less current (7.5 uA) gained 5 mV, and a body tied to the tail lost the pair's headroom at ff_hot, as before. The fix is a bias diode and tail of W=16 L=1, four times the old density, which saturate about 0.1 V lower: the tail margin is now +0.067 V at ss_cold and the gain 2.85 to 2.88 at tt, 2.28 to 2.33 at ff_hot, with 263 MHz of bandwidth at ss_hot (preamp deck, scratch runs J at the four corners).
+
+## core layout: devices drawn in fingers simulated as one device
+The first extraction of the drawn core gave a preamp gain of 3.82 with outputs at 0.39 V and 15 uA in the tail, against 2.85, 0.24 V and 10 uA on the schematic (preamp deck at tt, runs w_preamp and w_preamp_s, before the fix). LVS matched, because netgen merges parallel fingers and series segments. The kit's model bins on the width of each finger and adds a narrow-width threshold term, so the tail's eight W=2 fingers carried half as much again as the single W=16 device of the schematic (14.96 uA against 9.87 uA at the same gate voltage, a three-device ngspice check), and each of the eight load segments adds its own contact head of about 410 ohm. The circuit files now state each split device as its drawn finger with m and mult equal to the count of fingers, the bias diode has the tail's fingers, and the loads are written as their eight segments (l=11.5 for about 48 kohm). The layout script reads the fingers from the circuit files and stops when the drawing differs from them.
+
+## mismatch: m without mult
+With the fingers first written as m=4 alone, the offset's spread over 20 draws at tt doubled to 17.7 mV rms (offset bench, schematic, run w_offset_s). The kit's mismatch term divides by the area of w, l and mult, and ngspice's m leaves mult at 1, so four fingers drew the mismatch of one. Every m is now paired with the same mult, and the spread is 9.4 mV rms (offset -14.0 to +17.6 mV, step at most 0.21 LSB, offset bench at tt over 20 draws on the schematic, run w_offset_s).
