@@ -21,7 +21,7 @@ Xlatch pop pon clkl outp outn vdd vss latch
 
 * bit loop
 Xready outp outn cmp rdy vbn vdd vss ready
-Xdelay rdy conven clkl vbn vbp vdd vss delay
+Xdelay rdy conven clkl vbn vdd vss delay
 
 * Wire loads come from the extracted layout (layout/core.py), not from estimates here.
 

@@ -1,6 +1,6 @@
 * dormsar bit-loop delay
 
-.subckt delay rdy conv clkl vbn vbp vdd vss
+.subckt delay rdy conv clkl vbn vdd vss
 
 * PMOS are L=0.18 because a pfet_01v8 at L=0.15 leaks about 48 nA per um at
 * ff_hot, which would spend most of the power-down budget on its own.

@@ -21,7 +21,6 @@ GAP = 3.0            # comparator's edge to the loop's, room for two met4 tracks
 SIGNAL = 0.4         # met3 and met4 signal width
 SUPPLY = 1.0         # met3 supply width, a few hundred uA at most
 TRACK_PITCH = 1.0    # met4 tracks in the gap, 0.49 um via pads 0.51 um apart
-SIDE = 1.2           # vbp column beyond the loop's right edge
 
 # comparator to loop, through the gap: (net, met4 track from the top of the gap, for a net that jogs)
 THROUGH_GAP = [("outp", 0), ("outn", 1), ("clkl", 2)]
@@ -70,7 +69,6 @@ def draw_core(layout, labels=True):
     top.insert(db.DCellInstArray(comparator.cell_index(), db.DTrans()))
     top.insert(db.DCellInstArray(loop.cell_index(), db.DTrans(loop_x, loop_y)))
     pins = {"comparator": dict(comparator_pins), "loop": moved(loop_pins, loop_x, loop_y)}
-    right = lower.right + loop_x
 
     # outputs and latch clock: met3 down from the comparator, met4 across the gap, met3 down to the loop
     for net, track in THROUGH_GAP:
@@ -88,18 +86,6 @@ def draw_core(layout, labels=True):
         devices.via_stack(top, x2, y, "met3", "met4")
         devices.wire(top, "met3", [(x2, y), (x2, y2)], SIGNAL)
         devices.via_stack(top, x2, y2, "met2", "met3")
-
-    # vbp: met4 from the comparator's bias pin to a met3 column past the loop, met4 into the loop's pin
-    x1, y1 = centre(pins["comparator"]["vbp"])
-    x2, y2 = centre(pins["loop"]["vbp"])
-    column = right + SIDE
-    devices.via_stack(top, x1, y1, "met2", "met4")
-    devices.wire(top, "met4", [(x1, y1), (column, y1)], SIGNAL)
-    devices.via_stack(top, column, y1, "met3", "met4")
-    devices.wire(top, "met3", [(column, y1), (column, y2)], SIGNAL)
-    devices.via_stack(top, column, y2, "met3", "met4")
-    devices.wire(top, "met4", [(column, y2), (x2, y2)], SIGNAL)
-    devices.via_stack(top, x2, y2, "met2", "met4")
 
     # supplies: a met3 column each from the comparator's rail down to the loop's
     supply_x, supply_y = {}, {}

@@ -28,7 +28,7 @@ HALO = {"diff": 0.135, "poly": 0.105, "npc": 0.135, "li": 0.085, "met1": 0.07}
 
 # pin side of the channel
 LEFT_PINS = ("conv", "en")
-RIGHT_PINS = ("vbp", "vbn", "rdy", "cmp")
+RIGHT_PINS = ("vbn", "rdy", "cmp")
 
 # The comparator's nets come down on met3 onto their own tracks, at the column of these devices.
 ABOVE_PINS = {"clkl": "XMckp", "outn": "XMxp2", "outp": "XMxp3"}
@@ -348,20 +348,17 @@ def draw_supply(cell, row, left, right, below):
 # standalone check
 
 def write_schematic(path):
-    """The loop as core.sp wires it, with ready and delay copied in less their ideal wire loads."""
+    """The loop as core.sp wires it, with ready and delay copied in."""
     enable = read_blocks()[0]
     lines = [f"* {NAME}, bit loop of the core", "",
-             f".subckt {NAME} outp outn conv en vbn vbp cmp rdy clkl vdd vss"]
+             f".subckt {NAME} outp outn conv en vbn cmp rdy clkl vdd vss"]
     for raw in (ROOT / "circuit/core.sp").read_text().splitlines():
         words = raw.split()
         if words and (words[0] in enable or words[0] in ("Xready", "Xdelay")):
             lines.append(raw)
     lines += [f".ends {NAME}", ""]
     for name in ("ready", "delay"):
-        for raw in (ROOT / f"circuit/{name}.sp").read_text().splitlines():
-            if not raw.upper().startswith("CW_"):
-                lines.append(raw)
-        lines.append("")
+        lines += (ROOT / f"circuit/{name}.sp").read_text().splitlines() + [""]
     Path(path).write_text("\n".join(lines))
 
 

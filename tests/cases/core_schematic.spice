@@ -3,5 +3,5 @@
 Xpreamp inp inn pop pon vbp vdd vss preamp
 Xlatch pop pon clkl outp outn vdd vss latch
 Xready outp outn conv en vbn cmp rdy vdd vss ready
-Xdelay rdy conv en vbn clkl vdd vss delay
+Xdelay rdy conv clkl vbn vdd vss delay
 .ends core

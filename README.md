@@ -8,45 +8,33 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit bd92ba5 (2026-12-24, 932 s wall time on 8 cores), which ended in SIGNOFF OPEN: every row that failed is on the pending list, because the model, the logic's flow and the layout are not built yet. Every transistor figure is from the schematic, with junction areas and estimated wire loads, since nothing is drawn yet. The sine record below is from the same run.
+RESULTS_INTRO
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.2981 | LSB | tt | 0.2981 | 0.2981 | met on the schematic |
-| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.388 | LSB | ss_cold | 0.282 | 0.388 | met on the schematic |
-| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 98.693 | ns | ss_cold | 76.912 | 98.693 | met on the schematic |
-| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 |  | LSB |  |  |  | not measured |
-| code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 0.34693 | uA | ff_hot | 0.34693 | 0.34693 | met on the schematic |
-| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.26161 | LSB | ss_hot | 0.26161 | 0.26161 | met on the schematic |
-| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 |  | dB |  |  |  | not measured |
-| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 |  | dB |  |  |  | not measured (stretch) |
-| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 |  | LSB |  |  |  | not measured |
-| missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 |  |  |  |  |  | not measured |
-| untrimmed input-referred offset, reported and not bounded | no limit |  | LSB |  |  |  | not measured (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 239.49 | uW | tt | 239.49 | 239.49 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 239.49 | uW | tt | 239.49 | 239.49 | met on the schematic (stretch) |
-| self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
-| codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
-| output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| router violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99712 |  | ff_hot | 0.99712 | 0.99791 | met on the schematic |
-| largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
-| rdy behind cmp, the smaller of both decisions | at least 0.6 | 0.73764 | ns | ss_cold | 0.73764 | 0.73764 | met |
-| latch evaluations in one conversion, with conv dropped after the tenth rdy | at least 10, at most 10 | 10 |  | tt | 10 | 10 | met on the schematic |
-| rdy pulses beyond one for each latch evaluation, residue of 0.1 LSB | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| vbn and vbp within 1% of their final values after en rises | at most 150 | 37.266 | ns | ss_cold | 33.888 | 37.266 | met on the schematic |
-| MSB step of one side, settling time constant of the top plate through the pull-ups | at most 0.7 | 0.6477 | ns | ss_cold | 0.6477 | 0.6477 | met on the schematic |
-| top-plate error at the next decision after the MSB step, without redundancy | at most 0.5 | 0.29182 | LSB | ss_cold | 0.29182 | 0.29182 | met on the schematic |
-| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 10.752 | fF | ff_hot | 8.1736 | 10.752 | met |
-| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 787.35 | MHz | ss_hot | 787.35 | 1119.3 | met |
-| tail source's drain-source voltage above its saturation voltage, inputs at 0.4 V | at least 0 | 0.061967 | V | ss_cold | 0.061967 | 0.54357 | met |
-| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.10739 | V | ff_hot | 0.10739 | 0.46108 | met |
+RESULTS_TABLE
+
+The core (preamplifier, latch, ready detector and bit-loop delay) is drawn and extracted, and every bench that lists it simulates its extracted netlist: the sine rows (function_tt, function, conversion_time, sine_saturation), wake_first_code, noise, alpha, ready_lag, the four preamplifier rows, offset_step, and core_conversion_time in signoff/core.toml. The sampler, the arrays and the bias block are still schematics with junction areas, which is why signoff marks most of those rows "on the schematic" as well. signoff/core.toml judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and core_conversion_time at the four corners.
 
 ![32-sample sine at tt](doc/sine_tt.png)
+
+### Mismatch
+
+The comparator's offset over 20 fixed-seed draws at tt, from the offset bench on the extracted core (signoff sim run w_offset20), spans -10.2 to +26.8 mV (6.2 LSB rms) at the first decision's common mode. Between the first decision (0.4 V) and the last (0 V) it moves by at most 0.10 LSB. The drawn core alone, with no mismatch, sits at +2.4 mV, mostly from the wiring of the preamplifier's outputs (see doc/failures.md).
+
+The sine bench over five draws at tt (`signoff sim signoff/dormsar.toml sine --corner tt --samples 5`, run w_sine5 on the extracted core):
+
+| Draw | rms code error | Fitted offset | Longest conversion |
+|---|---|---|---|
+| 1 | 0.332 LSB | +6.15 LSB | 103.9 ns |
+| 2 | 0.331 LSB | +3.66 LSB | 102.0 ns |
+| 3 | 0.325 LSB | +1.62 LSB | 100.0 ns |
+| 4 | 0.360 LSB | -3.91 LSB | 105.6 ns |
+| 5 | 0.334 LSB | -0.66 LSB | 110.7 ns |
+
+## Drawn core
+
+![Drawn core](doc/core_layout.png)
+
+The comparator sits above the bit loop, 41.8 x 65.3 um in all (`make layout`, picture from `make doc/core_layout.png`). From the top: the preamplifier's eight-segment load resistors, interdigitated in pairs, its input pair in D A B B A D with dummies at both ends and the tail's halves at the row's ends, then the latch, mirror-symmetric about the vertical axis, with clkl entering on the axis, and at the bottom the ready detector and the delay. Nets are joined across the routing channels by met3 straps at their own devices. Each transistor that is split into fingers is written in its circuit file as its drawn finger (w) with their count (m and mult), because the kit's model bins on the finger's width, and the layout script reads the fingers from there and stops where they differ.
 
 ## Ports
 
@@ -62,20 +50,22 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit b
 | vdda, vddd | supply | 1.8 V analog and digital supplies |
 | vss | ground | common ground |
 
-The full scale is 2 vref alpha, where alpha (0.9971 to 0.9979 over the corners in the results table's run) is the DAC's share of the top-plate capacitance. A 1.6 Vpp input therefore reaches 1 to 1.5 LSB past each end of the code range at its crests, which is why the sine record keeps its samples off the crests.
+The full scale is 2 vref alpha, where alpha (ALPHA_RANGE over the corners in the results table's run) is the DAC's share of the top-plate capacitance. A 1.6 Vpp input therefore reaches past each end of the code range at its crests, which is why the sine record keeps its samples off the crests.
 
 ## Getting started
 
-The EDA tools come with the machine: ngspice with d_cosim, Verilator, Yosys (with read_slang), OpenSTA, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. The project also needs `signoff`, its sign-off command. Only a `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
+The EDA tools come with the machine: ngspice with d_cosim, Verilator, Yosys (with read_slang), OpenSTA, Icarus Verilog, KLayout, Magic, Netgen and the SKY130 kit under `PDK_ROOT`. The project also needs `signoff`, its sign-off command. Only a `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
 
-Two commands do the whole set-up on a fresh machine (Python packages from `requirements.txt`, the logic's Verilator library, synthesis and timing):
+Two commands do the whole set-up on a fresh machine (Python packages from `requirements.txt`, the logic's Verilator library, synthesis and timing, and the drawn core):
 
 ```
-make sine    # the whole converter on a 32-sample sine at tt: codes, figures and build/signoff/dormsar.sim.sine/spec/sine/tt/sine.png
+make sine    # the whole converter on a 32-sample sine at tt: codes, figures and build/signoff/sine/spec/sine/tt/sine.png
 make test    # measurement tests, logic bench, reset test and co-simulation smoke runs
 ```
 
-`signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows. It takes about 15 minutes on 8 cores, most of it the power deck with the logic as standard cells. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make sine` prints signoff's verdict on the sine bench's rows, then the codes and the plot. model_agreement stays unmeasured until the model is built, so signoff sim reports a row it could not judge, and the job says so and goes on. The job's own exit status is that of the record: it fails when the codes are missing or short.
+
+`signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows, and `signoff run signoff/core.toml` checks the drawn core. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## How it works
 
@@ -89,10 +79,9 @@ The logic's output delays in the transistor benches come from OpenSTA on the syn
 
 The following parts are not built, and their rows and faults stand in `signoff/pending` with the reason:
 
-- The Python model (DAC mismatch, settling, kT/C, comparator noise and offset), with the rows sndr, dnl, missing_codes, offset and model_agreement. The model must take the comparator's offset at the input common mode of each decision (0.4 V, 0.2 V, 0.1 V and down to 0 V), measured in each mismatch draw, and apply it decision by decision. A single offset per draw only shifts the transfer curve and hides the DNL that the falling common mode causes around the MSB transition.
-- The drawn and extracted core. Once it exists, the sine and noise benches take its extracted netlist and fail if it is absent, and the layout labels the preamplifier outputs and clkl so that the noise bench can reach them. Until then conversion_time and noise are judged on the schematic core.
+- The Python model (DAC mismatch, settling, kT/C, comparator noise and offset), with the rows sndr, dnl, missing_codes, offset and model_agreement. The model must take the comparator's offset at the input common mode of each decision (0.4 V, 0.2 V, 0.1 V and down to 0 V), measured in each mismatch draw by the offset bench's method, and apply it decision by decision. A single offset per draw only shifts the transfer curve and hides the DNL that the falling common mode causes around the MSB transition.
 - The OpenROAD flow for the logic, with the rows setup_slack, hold_slack and route_violations.
-- The planted faults in the layout and in a second circuit (one that moves a figure of the model). The planted faults that exist are a ready-lag mirror drawn ten times too wide, caught by the row ready_lag, and an overrun that no longer clears valid, caught by the logic bench.
+- The planted fault that moves a figure of the model. The planted faults that exist are a ready-lag mirror drawn ten times too wide (caught by ready_lag), an overrun that no longer clears valid (caught by the logic bench) and input-pair dummies drawn shorted on inp instead of vdd, which DRC and LVS both pass (caught by alpha at ff_hot). The two circuit and layout faults rebuild the drawn core with `make layout` in signoff's copy.
 
 ## Files
 
@@ -100,9 +89,10 @@ The following parts are not built, and their rows and faults stand in `signoff/p
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and `dormsar.sp`, the top level |
 | `rtl/` | `sar_logic.sv` and its d_cosim wrapper `sar_cosim.sv` |
-| `bench/` | ngspice decks and bench commands |
+| `layout/` | the drawn core: `core.py` places the comparator (`comparator.py`) over the bit loop (`loop.py`), with devices from Magic's generators (`devices.py`) |
+| `bench/` | ngspice decks and bench commands, `fixture/` for decks shared by benches, `parts/` for block decks kept as design aids without rows |
 | `dormsar/` | measurement code (sine fit, code extraction, averaging, worst-corner picking) and the top-level bench fixture |
-| `scripts/` | logic build scripts, the block diagram and sine plot generators |
+| `scripts/` | logic build scripts, the block diagram, sine and layout plot generators |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, logic benches, planted faults |
+| `tests/` | pytest cases (inputs in `cases/`), logic benches, planted faults |
 | `doc/` | design review, design failures |

@@ -85,3 +85,28 @@ The first extraction of the drawn core gave a preamp gain of 3.82 with outputs a
 
 ## mismatch: m without mult
 With the fingers first written as m=4 alone, the offset's spread over 20 draws at tt doubled to 17.7 mV rms (offset bench, schematic, run w_offset_s). The kit's mismatch term divides by the area of w, l and mult, and ngspice's m leaves mult at 1, so four fingers drew the mismatch of one. Every m is now paired with the same mult, and the spread is 9.4 mV rms (offset -14.0 to +17.6 mV, step at most 0.21 LSB, offset bench at tt over 20 draws on the schematic, run w_offset_s).
+
+## core layout: wire loads far above the estimates
+The first drawn comparator joined every net that used more than one routing channel with met1 spines at the block's edges, so its tracks ran out to both edges and its spines ran the height of the latch. Extraction (signoff's pex of that layout) put far more on the nets than the estimates that core.sp carried before drawing, and three rows moved: preamp_bandwidth fell to 120 MHz at tt (497 MHz on the schematic), alpha to 0.99694 at ff_hot, and core_conversion_time rose to 145.5 ns at ss_cold (runs w_preamp, w_alpha and w_bitloop on that layout). The routing was redone with met3 straps placed at each net's own devices, tracks trimmed to their terminals, the preamplifier placed directly on the latch, and the load resistors' first heads rising straight to pop and pon. The estimates were dropped from the circuit files, since extraction now gives the loads.
+
+| Net | Estimate | First layout | Present layout |
+|---|---|---|---|
+| inp, inn | 1 fF | 3.2, 3.3 fF | 2.3, 1.8 fF |
+| pop, pon | 3 fF | 15.6, 15.2 fF | 5.8, 6.1 fF |
+| outp, outn | 3 fF | 13.8, 17.3 fF | 8.4, 11.0 fF |
+| clkl | 5 fF | 13.9 fF | 8.5 fF |
+| xp, xn (latch) | 2 fF | 20.4, 20.7 fF | 11.6, 11.5 fF |
+| clkb (latch) | 2 fF | 38.2 fF | 12.8 fF |
+| preamp tail | 2 fF | 11.5 fF | 10.2 fF |
+| rs (delay) | 1 fF | 5.7 fF | 5.4 fF |
+
+The figures are sums of the extracted capacitances on each net (signoff pex, runs w_preamp for the first layout and w_alpha for the present one).
+
+## preamp: bandwidth with the drawn loads
+With the rerouted comparator the preamplifier reached 194 MHz at tt and 174 MHz at ss_cold against 200 MHz (runs h1_preamp and h1_preamp_sscold). Most of what is left is the load array itself: each of the sixteen segments has two contact heads and its own poly capacitance, and pop and pon still carry about 6 fF of wiring. The loads were cut from 48 to 37 kohm (segments of l=8.5) at the same 10 uA. The bandwidth is now 218 MHz at its worst corner (ss_hot) and the gain 1.7 to 2.7 over the corners (preamp deck at the four corners, runs w_preamp_tt, w_preamp_ss_cold, w_preamp_ff_hot and w_preamp_ss_hot). The offset step rose with the lower gain but stays at 0.10 LSB over 20 draws at tt (run w_offset20).
+
+## core layout: offset from the latch's crossing tracks
+The drawn core had a systematic offset of -4.4 mV at tt with no mismatch (offset bench, run w_offset_nom on that layout), where the schematic has almost none. The latch's xp and xn cross the axis on gate tracks of their own, one above the other, and the lower one ran beside a clkb track twice as long as the upper one's, so xn carried 0.5 fF more from clkb. A copy of the extracted netlist with the latch's capacitances averaged between the two sides moved the offset by 8 mV, and one with the preamp's averaged by 2.4 mV. Every fF of imbalance between xp and xn costs about 17 mV at the input, because the preamp's gain is only about 2. The two clkb tracks of that channel now have equal spans, the clkb straps are placed in mirrored pairs, and the offset is +2.4 mV, most of it from the preamp's outputs (common-centroid pair, whose outer and inner halves see different neighbours). The ready deck's residue of half an LSB no longer reversed the second decision, so it is now four LSB.
+
+## offset deck: no decision within 10 ns at ss_cold
+At ss_cold 9 of 20 draws stopped with no rdy (offset bench on the drawn core, run w_offset_ssc). The bisection's later trials sit within a few microvolts of the threshold, where the latch takes longer than the 10 ns transient gave it. Each trial now runs up to 25 ns, still stopped as soon as rdy rises, so a draw costs about the same.
