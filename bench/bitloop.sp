@@ -62,8 +62,10 @@ while k < min(rcount, 16)
   let k = k + 1
 end
 
-* conv falls 1 ns after the tenth rdy, as the register drops it
-let pw = redges[9] + 1n - 10.5n
+* conv falls 1 ns after the tenth rdy, as the register drops it. The width is
+* rounded up to 0.1 ns, because a fall that lands a hair off the simulator's
+* own breakpoints stopped a run with "timestep too small".
+let pw = 1e-10*ceil((redges[9] + 1n - 10.5n)/1e-10)
 alter @vconv[pulse] = [ 0 $&vd 10n 0.5n 0.5n $&pw 400n ]
 tran 10p 260n
 let vd = v(vdd)[0]
@@ -155,7 +157,7 @@ while k < min(rcount, 16)
   let rest = rest + (rest le redges[k])
   let k = k + 1
 end
-let pw = redges[9] + 1n - 10.5n
+let pw = 1e-10*ceil((redges[9] + 1n - 10.5n)/1e-10)
 alter @vconv[pulse] = [ 0 $&vd 10n 0.5n 0.5n $&pw 400n ]
 tran 10p 260n
 let vd = v(vdd)[0]

@@ -110,3 +110,6 @@ The drawn core had a systematic offset of -4.4 mV at tt with no mismatch (offset
 
 ## offset deck: no decision within 10 ns at ss_cold
 At ss_cold 9 of 20 draws stopped with no rdy (offset bench on the drawn core, run w_offset_ssc). The bisection's later trials sit within a few microvolts of the threshold, where the latch takes longer than the 10 ns transient gave it. Each trial now runs up to 25 ns, still stopped as soon as rdy rises, so a draw costs about the same.
+
+## bitloop deck: timestep too small at conv's fall
+In the first clean-clone CI run with the drawn core, the bitloop deck stopped at ss_hot with "timestep too small" on vconv at 124.0 ns, so core_conversion_time had no value there (.ci/run of commit 88bf739). The deck's second transient lets conv fall 1 ns after the tenth rdy, and that breakpoint landed a hair off the simulator's own. The pulse width is now rounded up to 0.1 ns; the four corners run (bitloop deck, runs w_bl_tt to w_bl_ff_hot, 93.3 to 127.9 ns).
