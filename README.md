@@ -8,27 +8,63 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-RESULTS_INTRO
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 8e338b1 with an empty HOME (2026-12-24, 1028 s wall time on 8 cores), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: every row that failed is on the pending list, because the model and the logic's flow are not built yet. The last row is signoff/core.toml's. Rows marked "extracted core" ran on the core's extracted netlist; the rest of the converter is still schematic, which is why signoff also calls them met on the schematic. The sine record below is from the same run.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.3371 | LSB | tt | 0.3371 | 0.3371 | met on the schematic, extracted core |
+| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.3701 | LSB | ff_hot | 0.3264 | 0.3701 | met on the schematic, extracted core |
+| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 128.58 | ns | ss_cold | 94.939 | 128.58 | met on the schematic, extracted core |
+| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 |  | LSB |  |  |  | not measured |
+| code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic, extracted core |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 0.34934 | uA | ff_hot | 0.34934 | 0.34934 | met on the schematic, extracted core |
+| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.28347 | LSB | ss_hot | 0.28347 | 0.28347 | met on the schematic, extracted core |
+| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 |  | dB |  |  |  | not measured |
+| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 |  | dB |  |  |  | not measured (stretch) |
+| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 |  | LSB |  |  |  | not measured |
+| missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 |  |  |  |  |  | not measured |
+| untrimmed input-referred offset, reported and not bounded | no limit |  | LSB |  |  |  | not measured (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 236.6 | uW | tt | 236.6 | 236.6 | met on the schematic, extracted core |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 236.6 | uW | tt | 236.6 | 236.6 | met on the schematic (stretch), extracted core |
+| self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
+| output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| router violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic, extracted core |
+| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99705 |  | ff_hot | 0.99705 | 0.99781 | met on the schematic, extracted core |
+| largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
+| rdy behind cmp, the smaller of both decisions | at least 0.6 | 1.3172 | ns | ss_cold | 1.3172 | 1.3172 | met, extracted core |
+| latch evaluations in one conversion, with conv dropped after the tenth rdy | at least 10, at most 10 | 10 |  | tt | 10 | 10 | met, extracted core |
+| rdy pulses beyond one for each latch evaluation, residue of 0.1 LSB | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| vbn and vbp within 1% of their final values after en rises | at most 150 | 39.166 | ns | ss_cold | 33.802 | 39.166 | met on the schematic |
+| MSB step of one side, settling time constant of the top plate through the pull-ups | at most 0.7 | 0.6477 | ns | ss_cold | 0.6477 | 0.6477 | met on the schematic |
+| top-plate error at the next decision after the MSB step, without redundancy | at most 0.5 | 0.29182 | LSB | ss_cold | 0.29182 | 0.29182 | met on the schematic |
+| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 13.817 | fF | ss_hot | 12.185 | 13.817 | met, extracted core |
+| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 217.57 | MHz | ss_hot | 217.57 | 293.86 | met, extracted core |
+| tail source's drain-source voltage above its saturation voltage, both gates at 0.8 V | at least 0 | 0.086327 | V | ss_cold | 0.086327 | 0.57431 | met, extracted core |
+| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.19478 | V | ff_hot | 0.19478 | 0.54919 | met, extracted core |
+| comparator offset at each decision's common mode against the first decision's, largest difference | at most 0.5 | 0.104 | LSB | tt sample 7 | 0.008 | 0.104 | met, extracted core |
+| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 127.86 | ns | ss_cold | 93.305 | 127.86 | met |
 
-The core (preamplifier, latch, ready detector and bit-loop delay) is drawn and extracted, and every bench that lists it simulates its extracted netlist: the sine rows (function_tt, function, conversion_time, sine_saturation), wake_first_code, noise, alpha, ready_lag, the four preamplifier rows, offset_step, and core_conversion_time in signoff/core.toml. The sampler, the arrays and the bias block are still schematics with junction areas, which is why signoff marks most of those rows "on the schematic" as well. signoff/core.toml judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and core_conversion_time at the four corners.
+The core (preamplifier, latch, ready detector and bit-loop delay) is drawn and extracted, and every bench that lists it or instantiates the top level simulates its extracted netlist: the sine rows (function_tt, function, conversion_time, sine_saturation), wake_first_code, the power and power-down rows, noise, alpha, ready_lag, the two bit-loop rows, the four preamplifier rows, offset_step, and core_conversion_time in signoff/core.toml. The sampler, the arrays and the bias block are still schematics with junction areas, which is why signoff marks most of those rows "on the schematic" as well. signoff/core.toml judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and core_conversion_time at the four corners.
 
 ![32-sample sine at tt](doc/sine_tt.png)
 
 ### Mismatch
 
-The comparator's offset over 20 fixed-seed draws at tt, from the offset bench on the extracted core (signoff sim run w_offset20), spans -10.2 to +26.8 mV (6.2 LSB rms) at the first decision's common mode. Between the first decision (0.4 V) and the last (0 V) it moves by at most 0.10 LSB. The drawn core alone, with no mismatch, sits at +2.4 mV, mostly from the wiring of the preamplifier's outputs (see doc/failures.md).
+The comparator's offset over 20 fixed-seed draws at tt, from the offset bench on the extracted core (signoff sim run w_offset20 on commit 8e338b1), spans -10.2 to +26.8 mV (6.2 LSB rms) at the first decision's common mode. Between the first decision (0.4 V) and the last (0 V) it moves by at most 0.10 LSB. The drawn core alone, with no mismatch, sits at +2.4 mV (offset bench, run w_offset_nom), mostly from the wiring of the preamplifier's outputs (see doc/failures.md).
 
-The sine bench over five draws at tt (`signoff sim signoff/dormsar.toml sine --corner tt --samples 5`, run w_sine5 on the extracted core):
+The sine bench over five draws at tt (`signoff sim signoff/dormsar.toml sine --corner tt --samples 5`, run w_sine5 on the extracted core of commit 8e338b1):
 
 | Draw | rms code error | Fitted offset | Longest conversion |
 |---|---|---|---|
-| 1 | 0.332 LSB | +6.15 LSB | 103.9 ns |
-| 2 | 0.331 LSB | +3.66 LSB | 102.0 ns |
-| 3 | 0.325 LSB | +1.62 LSB | 100.0 ns |
-| 4 | 0.360 LSB | -3.91 LSB | 105.6 ns |
-| 5 | 0.334 LSB | -0.66 LSB | 110.7 ns |
+| 1 | 0.282 LSB | +6.18 LSB | 103.9 ns |
+| 2 | 0.298 LSB | +3.59 LSB | 101.7 ns |
+| 3 | 0.345 LSB | +1.68 LSB | 100.3 ns |
+| 4 | 0.297 LSB | -3.85 LSB | 105.6 ns |
+| 5 | 0.314 LSB | -0.59 LSB | 111.0 ns |
 
 ## Drawn core
 
@@ -50,7 +86,7 @@ The comparator sits above the bit loop, 39.5 x 66.1 um in all (`make layout`, pi
 | vdda, vddd | supply | 1.8 V analog and digital supplies |
 | vss | ground | common ground |
 
-The full scale is 2 vref alpha, where alpha (ALPHA_RANGE over the corners in the results table's run) is the DAC's share of the top-plate capacitance. A 1.6 Vpp input therefore reaches past each end of the code range at its crests, which is why the sine record keeps its samples off the crests.
+The full scale is 2 vref alpha, where alpha (0.99705 to 0.99781 over the corners in the results table's run) is the DAC's share of the top-plate capacitance. A 1.6 Vpp input therefore reaches past each end of the code range at its crests, which is why the sine record keeps its samples off the crests.
 
 ## Getting started
 
