@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dormsar.measure import RecordError, record_delay, sine_fit_record  # noqa: E402
-from dormsar.topbench import PERIOD, corner_env, fixture, main, run_deck, write_deck  # noqa: E402
+from dormsar.runner import corner_env, run_deck  # noqa: E402
+from dormsar.topbench import PERIOD, fixture, main, write_deck  # noqa: E402
 from dormsar.waves import falling_edges, pulses, read_bus, read_table, rising_edges  # noqa: E402
 
 SAMPLES = 32

@@ -7,7 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dormsar.measure import RecordError  # noqa: E402
-from dormsar.topbench import PERIOD, corner_env, fixture, main, run_deck, write_deck  # noqa: E402
+from dormsar.runner import corner_env, run_deck  # noqa: E402
+from dormsar.topbench import PERIOD, fixture, main, write_deck  # noqa: E402
 from dormsar.waves import falling_edges, read_bus, read_table, rising_edges  # noqa: E402
 
 FIRST_EDGE = 100e-9

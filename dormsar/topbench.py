@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 from .measure import RecordError
-from .runner import corner_env, run_deck  # noqa: F401  (sine and wake take them from here)
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 200e-9
