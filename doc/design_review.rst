@@ -179,8 +179,8 @@ ss_cold, and by cases run outside CI. A reading of the plan for the drawn core a
    * - V2
      - Alpha had 1.8 fF of room at ff_hot, and the drawn input wiring lands on the top plates.
      - The core's input ports are placed at the input pair, and the drawn inputs are short
-       tracks away from the supply rails (2.3 fF on inp in extraction). The pair was not
-       widened, and the gain comes from the loads.
+       tracks away from the supply rails (2.3 fF on inp in extraction, signoff sim run
+       w_alpha). The pair was not widened, and the gain comes from the loads.
      - row alpha on the extracted core
    * - V3
      - The ready and preamp decks included the part files, so once drawn their rows would

@@ -70,7 +70,7 @@ The sine bench over five draws at tt (`signoff sim signoff/dormsar.toml sine --c
 
 ![Drawn core](doc/core_layout.png)
 
-The comparator sits above the bit loop, 39.5 x 66.1 um in all (`make layout`, picture from `make doc/core_layout.png`). From the top: the preamplifier's eight-segment load resistors, interdigitated in pairs, its input pair in D A B B A D with dummies at both ends and the tail's halves at the row's ends, then the latch, mirror-symmetric about the vertical axis, with clkl entering on the axis, and at the bottom the ready detector and the delay. Nets are joined across the routing channels by met3 straps at their own devices. Each transistor that is split into fingers is written in its circuit file as its drawn finger (w) with their count (m and mult), because the kit's model bins on the finger's width, and the layout script reads the fingers from there and stops where they differ.
+The comparator sits above the bit loop, 39.5 x 66.1 um in all (2612 um² of drawn shapes in signoff's figures of the CI run above; `make layout`, picture from `make doc/core_layout.png`). From the top: the preamplifier's eight-segment load resistors, interdigitated in pairs, its input pair in D A B B A D with dummies at both ends and the tail's halves at the row's ends, then the latch, mirror-symmetric about the vertical axis, with clkl entering on the axis, and at the bottom the ready detector and the delay. Nets are joined across the routing channels by met3 straps at their own devices. Each transistor that is split into fingers is written in its circuit file as its drawn finger (w) with their count (m and mult), because the kit's model bins on the finger's width, and the layout script reads the fingers from there and stops where they differ.
 
 ## Ports
 
