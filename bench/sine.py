@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dormsar.measure import RecordError, record_delay, sine_fit_record  # noqa: E402
+from dormsar.model import Converter, measure_parameters  # noqa: E402
 from dormsar.runner import corner_env, run_deck  # noqa: E402
 from dormsar.topbench import PERIOD, fixture, main, write_deck  # noqa: E402
 from dormsar.waves import falling_edges, pulses, read_bus, read_table, rising_edges  # noqa: E402
@@ -18,6 +19,7 @@ SAMPLES = 32
 CYCLES = 13
 FREQUENCY = CYCLES / SAMPLES / PERIOD
 AMPLITUDE = 0.4
+COMMON_MODE = 0.4
 LSB = 1.6 / 1024
 FIRST_EDGE = 100e-9
 ENABLE_AT = 50e-9
@@ -39,8 +41,8 @@ def bench():
     env = corner_env()
     phase_deg = math.degrees(PHASE)
     sources = [
-        f"Vinp inp_source 0 sin(0.4 {AMPLITUDE} {FREQUENCY:.9g} 0 0 {phase_deg:.6f})",
-        f"Vinn inn_source 0 sin(0.4 {-AMPLITUDE} {FREQUENCY:.9g} 0 0 {phase_deg:.6f})",
+        f"Vinp inp_source 0 sin({COMMON_MODE} {AMPLITUDE} {FREQUENCY:.9g} 0 0 {phase_deg:.6f})",
+        f"Vinn inn_source 0 sin({COMMON_MODE} {-AMPLITUDE} {FREQUENCY:.9g} 0 0 {phase_deg:.6f})",
     ]
     enable = f"0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 0.5e-9:.4g} {{vdd}}"
     # Wake takes E1 and E2, then 32 samples, each read one period later.
@@ -92,7 +94,17 @@ def bench():
         for when, level, code in zip(sample_times, inputs, values):
             handle.write(f"{when * 1e9:.3f},{level:.3f},{code}\n")
 
+    # noiseless model on the same sampling instants, from this corner's block runs
+    model = Converter(measure_parameters(env), noise=False)
+    model_codes = model.convert(*model.sample(lambda when: COMMON_MODE + driven(when) / 2,
+                                              lambda when: COMMON_MODE - driven(when) / 2, sample_times))
+    model_result = sine_fit_record(model_codes, CYCLES)
+    difference = math.sqrt(np.mean((model_codes - values) ** 2))
+
     print(f"rms_error_lsb = {result['rms_error_lsb']:.4f}")
+    print(f"model_rms_error_lsb = {model_result['rms_error_lsb']:.4f}")
+    print(f"rms_gap_lsb = {abs(model_result['rms_error_lsb'] - result['rms_error_lsb']):.4f}")
+    print(f"rms_code_difference_lsb = {difference:.4f}")
     print(f"tconv_max_ns = {max(conversions) * 1e9:.3f}")
     print(f"codes = {len(values)}")
     print(f"saturated = {result['saturated']}")

@@ -1,0 +1,456 @@
+"""Behavioural model of the converter, with the block runs that set its parameters."""
+
+import functools
+import importlib.util
+import json
+import math
+import os
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from .measure import RecordError
+from .runner import FAILURES, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 10
+LSB = 1.6 / 1024
+BOLTZMANN = 1.380649e-23
+SOURCE_RESISTANCE = 100.0
+AC_FREQUENCY = 1e6
+
+# Common modes as the offset deck names its figures, in mV
+OFFSET_TAGS = ("400", "200", "100", "050", "000")
+NOISE_COMMON_MODES = (0.4, 0.0)
+RON_LEVELS = (0.0, 0.4, 0.8)
+
+# The sampler deck measures the off leakage with 0.8 V across the switch, and we
+# scale it to the voltage across the switch as a conductance.
+LEAK_VOLTAGE = 0.8
+
+# Droop time between decisions, the specification's 140 ns conversion over ten
+# decisions. The bit loop is faster at every corner, so this bounds the droop.
+DECISION_PERIOD = 14e-9
+
+
+@dataclass
+class Parameters:
+    """Converter parameters in SI units. Bit lists run from bit 0 of the array up."""
+
+    vref: float
+    temperature: float
+    weights_p: list
+    weights_n: list
+    dummy_p: float
+    dummy_n: float
+    total_p: float
+    total_n: float
+    offset_common_modes: list
+    offsets: list
+    noise_common_modes: list
+    noise_sigmas: list
+    settle_fraction: float
+    ron_levels: list
+    ron: list
+    leak: float
+
+    @property
+    def alpha_p(self):
+        return (sum(self.weights_p) + self.dummy_p) / self.total_p
+
+    @property
+    def alpha_n(self):
+        return (sum(self.weights_n) + self.dummy_n) / self.total_n
+
+    @property
+    def alpha(self):
+        return min(self.alpha_p, self.alpha_n)
+
+    def offset_at(self, common_mode):
+        return float(np.interp(common_mode, *_ascending(self.offset_common_modes, self.offsets)))
+
+    def noise_at(self, common_mode):
+        return float(np.interp(common_mode, *_ascending(self.noise_common_modes, self.noise_sigmas)))
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise RecordError("parameters are not a table of names")
+        names = [field.name for field in fields(cls)]
+        missing = [name for name in names if name not in data]
+        unknown = [name for name in data if name not in names]
+        if missing or unknown:
+            raise RecordError(f"parameters: missing {missing}, unknown {unknown}")
+        lengths = {"weights_p": BITS - 1, "weights_n": BITS - 1, "ron": len(RON_LEVELS),
+                   "ron_levels": len(RON_LEVELS)}
+        values = {}
+        for name in names:
+            entry = data[name]
+            if isinstance(entry, list):
+                if not entry or not all(_is_number(item) for item in entry):
+                    raise RecordError(f"parameters: {name} is not a list of numbers")
+                entry = [float(item) for item in entry]
+                if name in lengths and len(entry) != lengths[name]:
+                    raise RecordError(f"parameters: {name} has {len(entry)} entries, "
+                                      f"{lengths[name]} expected")
+            elif not _is_number(entry):
+                raise RecordError(f"parameters: {name} is not a number")
+            values[name] = entry
+        parameters = cls(**values)
+        parameters.check()
+        return parameters
+
+    def check(self):
+        if len(self.offsets) != len(self.offset_common_modes):
+            raise RecordError("parameters: offsets and their common modes differ in length")
+        if len(self.noise_sigmas) != len(self.noise_common_modes):
+            raise RecordError("parameters: noise sigmas and their common modes differ in length")
+        for side, weights, dummy, total in (("p", self.weights_p, self.dummy_p, self.total_p),
+                                            ("n", self.weights_n, self.dummy_n, self.total_n)):
+            if min(weights) <= 0 or dummy <= 0:
+                raise RecordError(f"parameters: a capacitor of side {side} is not positive")
+            if total < (sum(weights) + dummy) * (1 - 1e-9):
+                raise RecordError(f"parameters: the top plate of side {side} is smaller than its array")
+        if self.vref <= 0 or self.temperature <= 0 or min(self.ron) < 0 or min(self.noise_sigmas) < 0:
+            raise RecordError("parameters: vref, temperature, on resistance or noise out of range")
+
+
+def _is_number(entry):
+    return isinstance(entry, (int, float)) and not isinstance(entry, bool) and math.isfinite(entry)
+
+
+def _ascending(levels, values):
+    order = np.argsort(levels)
+    return np.asarray(levels, float)[order], np.asarray(values, float)[order]
+
+
+def write_parameters(parameters, path):
+    Path(path).write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+
+
+def read_parameters(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise RecordError(f"no parameters file: {error}") from None
+    except ValueError as error:
+        raise RecordError(f"{path}: not JSON: {error}") from None
+    return Parameters.from_dict(data)
+
+
+class Converter:
+    """Sampler, two top-plate arrays with monotonic switching, and the comparator.
+
+    noise=False leaves out kT/C and the comparator's noise; seed fixes both.
+    """
+
+    def __init__(self, parameters, noise=True, seed=0):
+        self.parameters = parameters
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+        self.offset_curve = _ascending(parameters.offset_common_modes, parameters.offsets)
+        self.noise_curve = _ascending(parameters.noise_common_modes, parameters.noise_sigmas)
+        self.ron_curve = _ascending(parameters.ron_levels, parameters.ron)
+
+    def tau(self, level, total):
+        return (SOURCE_RESISTANCE + np.interp(level, *self.ron_curve)) * total
+
+    def sample(self, source_p, source_n, times):
+        """Top plates at the sampling instants, from each side's source as a function of time.
+
+        First-order tracking holds the source as it was one time constant earlier, and the
+        time constant follows the switch's on resistance at the input's level.
+        """
+        parameters = self.parameters
+        times = np.asarray(times, float)
+        top_p = source_p(times - self.tau(source_p(times), parameters.total_p))
+        top_n = source_n(times - self.tau(source_n(times), parameters.total_n))
+        if self.noise:
+            kelvin = parameters.temperature
+            top_p = top_p + self.random.normal(0, math.sqrt(BOLTZMANN * kelvin / parameters.total_p),
+                                               times.size)
+            top_n = top_n + self.random.normal(0, math.sqrt(BOLTZMANN * kelvin / parameters.total_n),
+                                               times.size)
+        return top_p, top_n
+
+    def convert(self, top_p, top_n):
+        """Codes, offset-binary, from the held top-plate voltages."""
+        parameters = self.parameters
+        top_p = np.array(top_p, float)
+        top_n = np.array(top_n, float)
+        held_p, held_n = top_p.copy(), top_n.copy()
+        lag_p = np.zeros_like(top_p)
+        lag_n = np.zeros_like(top_n)
+        conductance = parameters.leak / LEAK_VOLTAGE
+        codes = np.zeros(top_p.shape, dtype=int)
+
+        for bit in range(BITS - 1, -1, -1):
+            # droop through the off switches, with the source still at its held level
+            top_p += conductance * (held_p - top_p) * DECISION_PERIOD / parameters.total_p
+            top_n += conductance * (held_n - top_n) * DECISION_PERIOD / parameters.total_n
+
+            # decision against the offset at its own common mode
+            seen_p = top_p + lag_p
+            seen_n = top_n + lag_n
+            common = (seen_p + seen_n) / 2
+            threshold = np.interp(common, *self.offset_curve)
+            if self.noise:
+                threshold = threshold + self.random.standard_normal(common.shape) * np.interp(
+                    common, *self.noise_curve)
+            decision = seen_p - seen_n > threshold
+            codes |= decision.astype(int) << bit
+            if bit == 0:
+                break
+
+            # the higher side's next bottom plate falls from vref to ground
+            step_p = parameters.vref * parameters.weights_p[bit - 1] / parameters.total_p * decision
+            step_n = parameters.vref * parameters.weights_n[bit - 1] / parameters.total_n * ~decision
+            top_p -= step_p
+            top_n -= step_n
+            lag_p = parameters.settle_fraction * step_p
+            lag_n = parameters.settle_fraction * step_n
+        return codes
+
+
+# Block runs
+
+@functools.cache
+def noise_bench():
+    path = ROOT / "bench/noise.py"
+    spec = importlib.util.spec_from_file_location("noise_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def reference_voltage():
+    text = os.environ.get("SIGNOFF_VREF", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise RecordError(f"SIGNOFF_VREF is {text!r}, not a voltage") from None
+
+
+def draw_seed():
+    """Seed of the model's own noise: the mismatch draw's number, 0 for the nominal run."""
+    text = os.environ.get("SIGNOFF_SEED", "")
+    if not text:
+        return 0
+    if not text.isdigit():
+        raise RecordError(f"SIGNOFF_SEED is {text!r}, not a draw number")
+    return int(text)
+
+
+def deck_body(name):
+    """A bench deck's text without its title line."""
+    return (ROOT / "bench" / name).read_text().split("\n", 1)[1]
+
+
+def deck_sections(name, titles):
+    """Lines of a bench deck under each comment header that starts with a title, to a blank line."""
+    blocks = []
+    current = None
+    for line in (ROOT / "bench" / name).read_text().splitlines():
+        if not line.strip():
+            current = None
+        elif line.startswith("* ") and current is None:
+            current = []
+            blocks.append((line[2:], current))
+        if current is not None:
+            current.append(line)
+    lines = []
+    for title in titles:
+        found = [block for heading, block in blocks if heading.startswith(title)]
+        if len(found) != 1:
+            raise RecordError(f"bench/{name}: {len(found)} sections titled '{title}', one expected")
+        lines += found[0]
+    return lines
+
+
+def write_block_deck(env, name, lines):
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text("\n".join([f"* dormsar model, {name} at {env['corner']}",
+                               f".include {env['header']}", f".include {env['netlist']}",
+                               *lines, ""]))
+    return deck
+
+
+def run_stopped_deck(deck):
+    """run_deck for a deck whose transients end on `stop when`.
+
+    ngspice reports every such stop as an interrupted analysis, which run_deck takes for a
+    failure. We drop the lines that follow each stop and check the rest for the same markers.
+    """
+    try:
+        return run_deck(deck)
+    except RecordError as error:
+        log = Path(deck).with_suffix(".log")
+        if not log.is_file():
+            raise
+        check_stopped_log(log.read_text(errors="replace"), error)
+        return log
+
+
+def check_stopped_log(text, error):
+    """Raise error if a log holds a failure other than the lines that follow each stop."""
+    kept, after_stop = [], 0
+    for line in text.splitlines():
+        if "condition met: stop" in line:
+            after_stop = 3
+            continue
+        if after_stop:
+            after_stop -= 1
+            if line.startswith("doAnalyses:") or "simulation interrupted" in line:
+                continue
+        kept.append(line)
+    if any(marker in line for line in kept for marker in FAILURES) or any(
+            line.lstrip().startswith("Error") for line in kept):
+        raise error
+
+
+def figure(text, name, deck):
+    return noise_bench().value(text, name, deck)
+
+
+def top_plate_capacitances(env):
+    """Bit, dummy and whole top-plate capacitance of each side from AC runs at 0.4 V.
+
+    The arrays hang on the top plates with the sampler off and the core biased, as in the
+    alpha bench, and each bottom plate is driven in turn while the top plates are held.
+    """
+    wires = [line.split() for line in (ROOT / "circuit/dormsar.sp").read_text().splitlines()
+             if line.split()[:1] in (["Cw_topp"], ["Cw_topn"])]
+    if len(wires) != 2:
+        raise RecordError("circuit/dormsar.sp: no Cw_topp and Cw_topn wire estimates")
+    lines = deck_sections("offset.sp", ["supplies", "enable held high", "bias lines"])
+    lines += [
+        "* arrays, samplers off and core on the top plates",
+        "Vconv conv 0 0",
+        "Vsmp smp 0 0",
+        "Vin in_source 0 0.4",
+        "Rinp in_source vinp 100",
+        "Rinn in_source vinn 100",
+        "Xsamplep vinp topp smp vdd 0 sampler",
+        "Xsamplen vinn topn smp vdd 0 sampler",
+        "Xcdacp topp 0 0 0 0 0 0 0 0 0 vref 0 cdac",
+        "Xcdacn topn 0 0 0 0 0 0 0 0 0 vref 0 cdac",
+        "Xcore topp topn conv en vbp vbn cmp rdy vddc 0 core",
+        *[f"{words[0]} {words[1]} 0 {words[3]}" for words in wires],
+        "",
+        "* held top plates, reference and bottom plates",
+        "Vtopp topp 0 dc 0.4 ac 0",
+        "Vtopn topn 0 dc 0.4 ac 0",
+        "Vref vref 0 dc {vref} ac 0",
+    ]
+    for bit in range(BITS - 1):
+        lines += [f"Vbp{bit} xcdacp.b{bit} 0 dc {{vref}} ac 0",
+                  f"Vbn{bit} xcdacn.b{bit} 0 dc {{vref}} ac 0"]
+
+    def excite(sources, readings):
+        block = [f"alter @{source}[acmag] = 1" for source in sources]
+        block.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+        for name, held in readings:
+            block += [f"let c = abs(imag(i({held})))/(2*pi*{AC_FREQUENCY:g})", f'echo "{name} = $&c"']
+        return block + [f"alter @{source}[acmag] = 0" for source in sources]
+
+    control = [".control"]
+    control += excite(["vtopp"], [("total_p", "vtopp")])
+    control += excite(["vtopn"], [("total_n", "vtopn")])
+    control += excite(["vref"], [("dummy_p", "vtopp"), ("dummy_n", "vtopn")])
+    for bit in range(BITS - 1):
+        control += excite([f"vbp{bit}", f"vbn{bit}"],
+                          [(f"weight_p{bit}", "vtopp"), (f"weight_n{bit}", "vtopn")])
+    deck = write_block_deck(env, "model_capacitance", lines + control + [".endc", ".end"])
+    text = run_deck(deck).read_text(errors="replace")
+    found = {name: figure(text, name, deck.name)
+             for name in ("total_p", "total_n", "dummy_p", "dummy_n")}
+    for side in "pn":
+        found[f"weights_{side}"] = [figure(text, f"weight_{side}{bit}", deck.name)
+                                    for bit in range(BITS - 1)]
+    return found
+
+
+def comparator_offsets(env):
+    """Input-referred offset at each decision's common mode, by the offset bench's bisection."""
+    deck = write_block_deck(env, "model_offset", [deck_body("offset.sp")])
+    return read_offsets(run_stopped_deck(deck).read_text(errors="replace"), deck.name)
+
+
+def read_offsets(text, deck):
+    """Common modes and offsets in volts from the offset deck's log."""
+    stops = [line for line in text.splitlines() if line.startswith("offset: ")]
+    if stops:
+        raise RecordError(f"{deck}: {stops[0]}")
+    offsets = [figure(text, f"offset_cm{tag}_mv", deck) * 1e-3 for tag in OFFSET_TAGS]
+    return [int(tag) / 1000 for tag in OFFSET_TAGS], offsets
+
+
+def settle_fraction(env):
+    """Share of the MSB step still left on the top plate at the dacstep deck's decision instant.
+
+    That instant is 4.6 ns after the bit line's edge, the bit loop's budget for the step. The
+    bit-loop deck measures 7.6 ns (tt) to 9.1 ns (ss_cold) from rdy to the next clkl, which less
+    about 1 ns of logic still leaves more time than that, so we get an upper bound. Running the
+    bit-loop deck for every draw would cost more than the rest of the model.
+    """
+    body = deck_body("dacstep.sp")
+    if body.count("\n.endc\n") != 1:
+        raise RecordError("bench/dacstep.sp: no single .endc line")
+    extra = 'let fraction = (vdec - vfinal)/(vtop0 - vfinal)\necho "settle_fraction = $&fraction"\n'
+    deck = write_block_deck(env, "model_dacstep", [body.replace("\n.endc\n", "\n" + extra + ".endc\n")])
+    return figure(run_deck(deck).read_text(errors="replace"), "settle_fraction", deck.name)
+
+
+def sampler_switch(env):
+    """On resistance at 0, 0.4 and 0.8 V and the larger off leakage, by the sampler deck's method.
+
+    Only the first tracking phase is run, so the leakage is read there rather than at the end of
+    the deck's long run. The switches it is read on are held off from the start.
+    """
+    lines = deck_sections("sampler.sp", ["supplies and reference", "sampling clock",
+                                         "on resistance at 0", "off leakage, both"])
+    lines += [".options method=gear", ".control", "tran 0.2n 200n"]
+    lines += deck_sections("sampler.sp", ["on resistance at the end"])
+    lines += [
+        "meas tran leak_high find i(vl8out) at=195n > /dev/null",
+        "meas tran leak_low find i(vl0out) at=195n > /dev/null",
+        'echo "ron_lo_ohm = $&ron0"',
+        'echo "ron_ohm = $&ron4"',
+        'echo "ron_hi_ohm = $&ron8"',
+        'echo "leak_high_a = $&leak_high"',
+        'echo "leak_low_a = $&leak_low"',
+        ".endc",
+        ".end",
+    ]
+    deck = write_block_deck(env, "model_sampler", lines)
+    text = run_deck(deck).read_text(errors="replace")
+    ron = [figure(text, name, deck.name) for name in ("ron_lo_ohm", "ron_ohm", "ron_hi_ohm")]
+    leak = max(abs(figure(text, name, deck.name)) for name in ("leak_high_a", "leak_low_a"))
+    return ron, leak
+
+
+def measure_parameters(env):
+    """All block runs at the corner and draw of env; the result is also written to parameters.json."""
+    noise = noise_bench()
+    noise.require_extracted_core(env["netlist"])
+    capacitances = top_plate_capacitances(env)
+    common_modes, offsets = comparator_offsets(env)
+    comparator = [noise.comparator_noise(env, level) for level in NOISE_COMMON_MODES]
+    ron, leak = sampler_switch(env)
+    parameters = Parameters(
+        vref=reference_voltage(),
+        temperature=env["temp"] + 273.15,
+        offset_common_modes=common_modes,
+        offsets=offsets,
+        noise_common_modes=list(NOISE_COMMON_MODES),
+        noise_sigmas=[math.sqrt(case["preamp"] + case["latch"]) for case in comparator],
+        settle_fraction=settle_fraction(env),
+        ron_levels=list(RON_LEVELS),
+        ron=ron,
+        leak=leak,
+        **capacitances,
+    )
+    parameters.check()
+    write_parameters(parameters, env["dir"] / "parameters.json")
+    return parameters

@@ -111,13 +111,15 @@ With en low the logic is cleared and its clock gated, the bias lines go to their
 
 The logic's output delays in the transistor benches come from OpenSTA on the synthesised netlist at each corner's nearest sky130_fd_sc_hd Liberty (`build/logic/timing/`). They will come from the routed logic once the OpenROAD flow is built. The power and power-down decks use the synthesised netlist as the kit's standard cells (`build/logic/sar_gates.spice`).
 
+## Model
+
+dormsar/model.py is the converter's model, and bench/model.py its bench. At each corner and mismatch draw the bench simulates its own block runs through signoff's header and netlist: the bit, dummy and top-plate capacitances of both arrays from an AC run (with the samplers and the extracted core on the top plates), the comparator's offset at each decision's common mode (0.4 V down to 0 V) by the offset bench's bisection, the comparator's noise by the noise bench's method, the DAC's step left unsettled at the bit loop's 4.6 ns budget by the dacstep deck's method (an upper bound, since the measured window is longer), and the sampler's on resistance and leakage. The model then samples through first-order tracking with kT/C noise and takes ten monotonic decisions, each against the offset and noise at its own common mode. It prints sndr_db for a near-Nyquist sine at the converter's own full scale less the offset (with amplitude_v and alpha), dnl_max_lsb and missing_codes from a noiseless ramp of 128 conversions a code, and the untrimmed offset_lsb. The sine bench runs the same block runs and the noiseless model at the transistor run's own sampling instants and prints rms_gap_lsb.
+
+The planted fault cdac_bit7 draws bit 7 of the array with 127 units, which the model turns into missing codes.
+
 ## Not built yet
 
-The following parts are not built, and their rows and faults stand in `signoff/pending` with the reason:
-
-- The Python model (DAC mismatch, settling, kT/C, comparator noise and offset), with the rows sndr, dnl, missing_codes, offset and model_agreement. The model must take the comparator's offset at the input common mode of each decision (0.4 V, 0.2 V, 0.1 V and down to 0 V), measured in each mismatch draw by the offset bench's method, and apply it decision by decision. A single offset per draw only shifts the transfer curve and hides the DNL that the falling common mode causes around the MSB transition.
-- The OpenROAD flow for the logic, with the rows setup_slack, hold_slack and route_violations.
-- The planted fault that moves a figure of the model. The planted faults that exist are a ready-lag mirror drawn ten times too wide (caught by ready_lag), an overrun that no longer clears valid (caught by the logic bench) and input-pair dummies drawn shorted on inp instead of vdd, which DRC and LVS both pass (caught by alpha at ff_hot). The two circuit and layout faults rebuild the drawn core with `make layout` in signoff's copy.
+The OpenROAD flow for the logic, with the rows setup_slack, hold_slack and route_violations, is not built yet, and neither is the datasheet. Both stand in `signoff/pending`.
 
 ## Files
 
