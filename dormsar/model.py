@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import RecordError
-from .runner import FAILURES, run_deck
+from .runner import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 10
@@ -276,39 +276,6 @@ def write_block_deck(env, name, lines):
     return deck
 
 
-def run_stopped_deck(deck):
-    """run_deck for a deck whose transients end on `stop when`.
-
-    ngspice reports every such stop as an interrupted analysis, which run_deck takes for a
-    failure. We drop the lines that follow each stop and check the rest for the same markers.
-    """
-    try:
-        return run_deck(deck)
-    except RecordError as error:
-        log = Path(deck).with_suffix(".log")
-        if not log.is_file():
-            raise
-        check_stopped_log(log.read_text(errors="replace"), error)
-        return log
-
-
-def check_stopped_log(text, error):
-    """Raise error if a log holds a failure other than the lines that follow each stop."""
-    kept, after_stop = [], 0
-    for line in text.splitlines():
-        if "condition met: stop" in line:
-            after_stop = 3
-            continue
-        if after_stop:
-            after_stop -= 1
-            if line.startswith("doAnalyses:") or "simulation interrupted" in line:
-                continue
-        kept.append(line)
-    if any(marker in line for line in kept for marker in FAILURES) or any(
-            line.lstrip().startswith("Error") for line in kept):
-        raise error
-
-
 def figure(text, name, deck):
     return noise_bench().value(text, name, deck)
 
@@ -374,7 +341,7 @@ def top_plate_capacitances(env):
 def comparator_offsets(env):
     """Input-referred offset at each decision's common mode, by the offset bench's bisection."""
     deck = write_block_deck(env, "model_offset", [deck_body("offset.sp")])
-    return read_offsets(run_stopped_deck(deck).read_text(errors="replace"), deck.name)
+    return read_offsets(run_deck(deck).read_text(errors="replace"), deck.name)
 
 
 def read_offsets(text, deck):

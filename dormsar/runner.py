@@ -1,7 +1,6 @@
 """Signoff's corner settings and the ngspice runner for the command benches."""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -35,8 +34,30 @@ def run_deck(deck, limit_lines=40):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
-    failed = status != 0 or re.search(r"^\s*Error", text, re.M) is not None
-    if failed or any(marker in text for marker in FAILURES):
-        tail = "\n".join(text.splitlines()[-limit_lines:])
-        raise RecordError(f"ngspice failed on {deck.name} (exit {status}), see {log}:\n{tail}")
+    tail = "\n".join(text.splitlines()[-limit_lines:])
+    failure = RecordError(f"ngspice failed on {deck.name} (exit {status}), see {log}:\n{tail}")
+    if status != 0:
+        raise failure
+    check_stopped_log(text, failure)
     return log
+
+
+def check_stopped_log(text, error):
+    """Raise error where a log shows a failure.
+
+    ngspice reports every `stop when` as an interrupted analysis, so the lines that follow
+    each stop are left out, and the rest is checked for the failure markers.
+    """
+    kept, after_stop = [], 0
+    for line in text.splitlines():
+        if "condition met: stop" in line:
+            after_stop = 3
+            continue
+        if after_stop:
+            after_stop -= 1
+            if line.startswith("doAnalyses:") or "simulation interrupted" in line:
+                continue
+        kept.append(line)
+    if any(marker in line for line in kept for marker in FAILURES) or any(
+            line.lstrip().startswith("Error") for line in kept):
+        raise error

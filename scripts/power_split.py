@@ -2,7 +2,6 @@
 """Power at tt by pin and by block, from a copy of the power deck with the vdda blocks on their own sources."""
 
 import argparse
-import importlib.util
 import os
 import re
 import sys
@@ -18,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from dormsar.measure import RecordError  # noqa: E402
+from dormsar.model import noise_bench  # noqa: E402
 from dormsar.runner import run_deck  # noqa: E402
 from plot_spectrum import read_figures, run_label, save_plot  # noqa: E402
 
@@ -61,10 +61,7 @@ def source(relative):
 
 def require_extracted_core(path):
     """The noise bench's check that a core netlist is the drawn one and not the schematic."""
-    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "bench/noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.require_extracted_core(path)
+    noise_bench().require_extracted_core(path)
     return path
 
 

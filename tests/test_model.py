@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from dormsar.measure import RecordError, histogram_dnl, sine_fit_record
-from dormsar.model import (LSB, Converter, Parameters, check_stopped_log, read_offsets,
+from dormsar.runner import check_stopped_log
+from dormsar.model import (LSB, Converter, Parameters, read_offsets,
                            read_parameters, write_parameters)
 CASES = Path(__file__).parent / "cases"
 UNIT = 34.4e-15

@@ -1,19 +1,11 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from dormsar.measure import RecordError
+from dormsar.model import noise_bench
 
 CASES = Path(__file__).parent / "cases"
-
-
-def noise_bench():
-    path = Path(__file__).parent.parent / "bench/noise.py"
-    spec = importlib.util.spec_from_file_location("noise_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # case C2: the noise bench runs on the drawn core only
