@@ -8,22 +8,22 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 8e338b1 with an empty HOME (2026-12-24, 1028 s wall time on 8 cores), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: every row that failed is on the pending list, because the model and the logic's flow are not built yet. The last row is signoff/core.toml's. Rows marked "extracted core" ran on the core's extracted netlist; the rest of the converter is still schematic, which is why signoff also calls them met on the schematic. The sine record below is from the same run.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit dd03d79 with an empty HOME (2026-12-24, 1833 s wall time on 8 cores), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml. The only rows that failed are the routed logic's, which stand on the pending list because the OpenROAD flow is not built yet. The last row is signoff/core.toml's. Rows marked "extracted core" ran on the core's extracted netlist. The rest of the converter is still schematic, which is why signoff also calls them met on the schematic. The model's rows are marked too, because the model bench simulates its block runs on the extracted core. The sine record below is from the CI run of commit 8e338b1, and no circuit has changed since then.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.3371 | LSB | tt | 0.3371 | 0.3371 | met on the schematic, extracted core |
 | 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.3701 | LSB | ff_hot | 0.3264 | 0.3701 | met on the schematic, extracted core |
 | longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 128.58 | ns | ss_cold | 94.939 | 128.58 | met on the schematic, extracted core |
-| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 |  | LSB |  |  |  | not measured |
+| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0345 | LSB | ss_cold | 0.0019 | 0.0345 | met on the schematic, extracted core |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic, extracted core |
 | supply and reference pins with enable low and the clock running, transistors | at most 5 | 0.34934 | uA | ff_hot | 0.34934 | 0.34934 | met on the schematic, extracted core |
 | input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.28347 | LSB | ss_hot | 0.28347 | 0.28347 | met on the schematic, extracted core |
-| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 |  | dB |  |  |  | not measured |
-| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 |  | dB |  |  |  | not measured (stretch) |
-| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 |  | LSB |  |  |  | not measured |
-| missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 |  |  |  |  |  | not measured |
-| untrimmed input-referred offset, reported and not bounded | no limit |  | LSB |  |  |  | not measured (stretch) |
+| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 56.378 | dB | ff_hot | 56.378 | 60.112 | met on the schematic, extracted core |
+| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 56.378 | dB | ff_hot | 56.378 | 60.112 | missed on the schematic (stretch), extracted core |
+| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.11076 | LSB | tt sample 1 | 0.046319 | 0.11076 | met on the schematic, extracted core |
+| missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic, extracted core |
+| untrimmed input-referred offset, reported and not bounded | no limit | -3.944 | LSB | tt sample 1 | -6.504 | 17.144 | measured on the schematic (stretch), extracted core |
 | all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 236.6 | uW | tt | 236.6 | 236.6 | met on the schematic, extracted core |
 | all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 236.6 | uW | tt | 236.6 | 236.6 | met on the schematic (stretch), extracted core |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -46,7 +46,7 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 8
 | tail source's drain-source voltage above its saturation voltage, both gates at 0.8 V | at least 0 | 0.086327 | V | ss_cold | 0.086327 | 0.57431 | met, extracted core |
 | input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.19478 | V | ff_hot | 0.19478 | 0.54919 | met, extracted core |
 | comparator offset at each decision's common mode against the first decision's, largest difference | at most 0.5 | 0.104 | LSB | tt sample 7 | 0.008 | 0.104 | met, extracted core |
-| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 127.86 | ns | ss_cold | 93.305 | 127.86 | met |
+| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 127.86 | ns | ss_cold | 93.305 | 127.86 | met, extracted core |
 
 The core (preamplifier, latch, ready detector and bit-loop delay) is drawn and extracted, and every bench that lists it or instantiates the top level simulates its extracted netlist: the sine rows (function_tt, function, conversion_time, sine_saturation), wake_first_code, the power and power-down rows, noise, alpha, ready_lag, the two bit-loop rows, the four preamplifier rows, offset_step, and core_conversion_time in signoff/core.toml. The sampler, the arrays and the bias block are still schematics with junction areas, which is why signoff marks most of those rows "on the schematic" as well. signoff/core.toml judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and core_conversion_time at the four corners.
 
@@ -99,7 +99,7 @@ make sine    # the whole converter on a 32-sample sine at tt: codes, figures and
 make test    # measurement tests, logic bench, reset test and co-simulation smoke runs
 ```
 
-`make sine` prints signoff's verdict on the sine bench's rows, then the codes and the plot. model_agreement stays unmeasured until the model is built, so signoff sim reports a row it could not judge, and the job says so and goes on. The job's own exit status is that of the record: it fails when the codes are missing or short.
+`make sine` prints signoff's verdict on the sine bench's rows (including model_agreement), then the codes and the plot. Where a row is not met, the job says so and goes on to the plot. The job's own exit status is that of the record: it fails when the codes are missing or short.
 
 `signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows, and `signoff run signoff/core.toml` checks the drawn core. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
