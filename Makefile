@@ -71,6 +71,7 @@ logic: $(LOGIC)/sar_cosim.so $(LOGIC)/sar_cosim.spice $(LOGIC)/sar_gates.spice $
 
 # Routed logic, from the stock OpenROAD flow with its work folder in build/flow. The flow's own
 # rules do not see our config, constraints and hooks, so it starts afresh whenever one changes.
+# Its steps run one after another even under make -j, with NUM_CORES threads in each.
 FLOW := $(BUILD)/flow
 ROUTED := $(FLOW)/results/sky130hd/sar_logic/base
 FLOW_SOURCES := $(RTL) $(wildcard flow/*)
@@ -81,7 +82,7 @@ $(FLOW)/routed.stamp: $(FLOW_SOURCES)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(FLOW)
 	@mkdir -p $(FLOW)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW)) \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW)) \
 		NUM_CORES=$(JOBS) finish > $(FLOW)/flow.log 2>&1 \
 		|| { tail -n 30 $(FLOW)/flow.log >&2; echo "the flow failed, see $(FLOW)/flow.log" >&2; exit 1; }
 	@test -s $(ROUTED)/6_final.v && test -s $(ROUTED)/6_final.spef

@@ -10,7 +10,12 @@ Ven en_source 0 pwl(0 0 50n 0 50.5n {vdd})
 .csparam vref_volts = {vref}
 
 .save i(vvdda) i(vvddd) i(vref) i(vibias) valid
-.tran 0.1n 1.5u
+* Step cap 0.2 ns. At tt the deck reads 280.63 uW with this cap (signoff sim run n_power, 916 s)
+* against 275.29 uW with 0.1 ns (.ci/run of commit 5a6b981, 1318 s): vddd 138.15 against
+* 133.37 uW, vdda and vref within 0.6 %, so this cap reads the power about 2 % high for two
+* thirds of the run time. A 1 ns cap stalls the self-timed loop in simulation (scratch ngspice
+* run pwc_1n: no conversion, cmp rings above the supply).
+.tran 0.2n 1.5u
 
 .control
 run

@@ -7,7 +7,10 @@
 Ven en_source 0 0
 
 .save i(vvdda) i(vvddd) i(vref) i(vibias)
-.tran 0.1n 1.2u
+* Step cap 0.2 ns, as in the power deck. The vddd current at ff_hot, the clock edges' charge,
+* reads 0.902, 0.934 and 0.941 uA with caps of 0.1, 0.2 and 1 ns (signoff sim runs pd_base,
+* n_powerdown, pd_v1), within 5 % of each other and far under the row's limit.
+.tran 0.2n 1.2u
 
 .control
 run

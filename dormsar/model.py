@@ -2,6 +2,7 @@
 
 import functools
 import importlib.util
+from concurrent.futures import ThreadPoolExecutor
 import json
 import math
 import os
@@ -28,6 +29,10 @@ RON_LEVELS = (0.0, 0.4, 0.8)
 # The sampler deck measures the off leakage with 0.8 V across the switch, and we
 # scale it to the voltage across the switch as a conductance.
 LEAK_VOLTAGE = 0.8
+
+# Block runs of one draw that go at once, each ngspice on one thread. The fault and the
+# sine bench run a draw alone, so this is what keeps a 20-draw model run to minutes.
+BLOCK_WORKERS = 4
 
 # Droop time between decisions, the specification's 140 ns conversion over ten
 # decisions. The bit loop is faster at every corner, so this bounds the droop.
@@ -401,10 +406,19 @@ def measure_parameters(env):
     """All block runs at the corner and draw of env; the result is also written to parameters.json."""
     noise = noise_bench()
     noise.require_extracted_core(env["netlist"])
-    capacitances = top_plate_capacitances(env)
-    common_modes, offsets = comparator_offsets(env)
-    comparator = [noise.comparator_noise(env, level) for level in NOISE_COMMON_MODES]
-    ron, leak = sampler_switch(env)
+    # The runs are independent and each writes its own files, so they go side by side; the
+    # slowest ones start first, and an error in any of them stops the bench.
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        offset_run = pool.submit(comparator_offsets, env)
+        noise_runs = [pool.submit(noise.comparator_noise, env, level) for level in NOISE_COMMON_MODES]
+        capacitance_run = pool.submit(top_plate_capacitances, env)
+        switch_run = pool.submit(sampler_switch, env)
+        settle_run = pool.submit(settle_fraction, env)
+        common_modes, offsets = offset_run.result()
+        comparator = [run.result() for run in noise_runs]
+        capacitances = capacitance_run.result()
+        ron, leak = switch_run.result()
+        settled = settle_run.result()
     parameters = Parameters(
         vref=reference_voltage(),
         temperature=env["temp"] + 273.15,
@@ -412,7 +426,7 @@ def measure_parameters(env):
         offsets=offsets,
         noise_common_modes=list(NOISE_COMMON_MODES),
         noise_sigmas=[math.sqrt(case["preamp"] + case["latch"]) for case in comparator],
-        settle_fraction=settle_fraction(env),
+        settle_fraction=settled,
         ron_levels=list(RON_LEVELS),
         ron=ron,
         leak=leak,
