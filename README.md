@@ -8,7 +8,7 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 5a6b981 with an empty HOME (2026-12-24, 2287 s wall time on 8 cores), which ended in SIGNOFF PASS for signoff/core.toml and for signoff/dormsar.toml. The last row is signoff/core.toml's. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR and the stretch power are missed, and both stand in `signoff/pending` with their attempts in doc/failures.md. The run took longer than the 30 minutes that CI aims at, which `signoff/pending` also lists. The datasheet is doc/datasheet.md.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit e921edc with an empty HOME (2026-12-25, 1487 s wall time on 8 cores), which ended in SIGNOFF PASS for signoff/core.toml and for signoff/dormsar.toml. The last row is signoff/core.toml's. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR and the stretch power are missed, and both stand in `signoff/pending` with their attempts in doc/failures.md. The power and power-down decks run with a 0.2 ns step cap, which reads the power at tt about 2 % higher than a 0.1 ns cap: 280.63 uW in this run against 275.29 uW with a 0.1 ns cap in the run of commit 5a6b981, whose logic and circuits were the same. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -17,15 +17,15 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 5
 | longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 129.84 | ns | ss_cold | 94.702 | 129.84 | met on the schematic |
 | model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0368 | LSB | tt | 0.0065 | 0.0368 | met on the schematic |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.1756 | uA | ff_hot | 1.1756 | 1.1756 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2076 | uA | ff_hot | 1.2076 | 1.2076 | met on the schematic |
 | input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.28347 | LSB | ss_hot | 0.28347 | 0.28347 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 56.378 | dB | ff_hot | 56.378 | 60.112 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 56.378 | dB | ff_hot | 56.378 | 60.112 | missed on the schematic (stretch) |
 | largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.11076 | LSB | tt sample 1 | 0.046319 | 0.11076 | met on the schematic |
 | missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | untrimmed input-referred offset, reported and not bounded | no limit | -3.944 | LSB | tt sample 1 | -6.504 | 17.144 | measured on the schematic (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 275.29 | uW | tt | 275.29 | 275.29 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 275.29 | uW | tt | 275.29 | 275.29 | missed on the schematic (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 280.63 | uW | tt | 280.63 | 280.63 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 280.63 | uW | tt | 280.63 | 280.63 | missed on the schematic (stretch) |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -129,7 +129,7 @@ The planted fault cdac_bit7 draws bit 7 of the array with 127 units, which the m
 
 ## Open items
 
-`signoff/pending` lists what is not met: the stretch SNDR and the stretch power, the MSB driver's gate-drain voltage at ff_hot (2.004 V against the 1.95 V rule in the scratch top-level run k_kick_sine_ffhot, with no row yet), and CI's wall time.
+`signoff/pending` lists what is not met: the stretch SNDR and the stretch power, the MSB driver's gate-drain voltage at ff_hot (2.004 V against the 1.95 V rule in the scratch top-level run k_kick_sine_ffhot, with no row yet).
 
 ## Files
 

@@ -44,7 +44,7 @@ Every result was simulated at four corners: tt (typical models, 1.8 V, 27 C), ss
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 5a6b981 with an empty HOME (2026-12-24), which ended in SIGNOFF PASS for both configurations. The last row is from the drawn core's own configuration. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit e921edc with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for both configurations. The last row is from the drawn core's own configuration. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,15 +53,15 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit 5
 | longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 129.84 | ns | ss_cold | 94.702 | 129.84 | met on the schematic |
 | model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0368 | LSB | tt | 0.0065 | 0.0368 | met on the schematic |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.1756 | uA | ff_hot | 1.1756 | 1.1756 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2076 | uA | ff_hot | 1.2076 | 1.2076 | met on the schematic |
 | input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.28347 | LSB | ss_hot | 0.28347 | 0.28347 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 56.378 | dB | ff_hot | 56.378 | 60.112 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 56.378 | dB | ff_hot | 56.378 | 60.112 | missed on the schematic (stretch) |
 | largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.11076 | LSB | tt sample 1 | 0.046319 | 0.11076 | met on the schematic |
 | missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | untrimmed input-referred offset, reported and not bounded | no limit | -3.944 | LSB | tt sample 1 | -6.504 | 17.144 | measured on the schematic (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 275.29 | uW | tt | 275.29 | 275.29 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 275.29 | uW | tt | 275.29 | 275.29 | missed on the schematic (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 280.63 | uW | tt | 280.63 | 280.63 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 280.63 | uW | tt | 280.63 | 280.63 | missed on the schematic (stretch) |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -102,7 +102,7 @@ A rising clk edge that arrives while conv is still high is ignored. The conversi
 
 ## Power-down and wake-up
 
-With en low the logic is cleared and its clock gated, the bias lines go to their off rails and the ibias path opens. The macro then draws 1.18 uA from vdda, vddd and vref together at ff_hot, the worst corner for leakage, with the clock running (powerdown row).
+With en low the logic is cleared and its clock gated, the bias lines go to their off rails and the ibias path opens. The macro then draws 1.21 uA from vdda, vddd and vref together at ff_hot, the worst corner for leakage, with the clock running (powerdown row, CI run above): 0.27 uA from vdda and 0.93 uA from vddd, mostly the charge of the clock's edges.
 
 en is sampled by clk. Counting E1 as the first rising clk edge at least 2 ns after en rises:
 
@@ -116,7 +116,7 @@ The bias lines settle within 1 % in 39.2 ns after en rises (biaswake deck at ss_
 
 ## Power
 
-At 5 MS/s and tt, with a near-Nyquist full-scale sine, the macro takes 275.3 uW from all its pins (power row, CI run above): 96.1 uW from vdda, 133.4 uW from vddd, 27.9 uW from vref and 17.9 uW at the ibias pin. The split by block comes from a copy of the power deck with each block on its own supply, run beside that CI run's power folder by scripts/power_split.py (`make doc`), whose blocks add up to the vdda pin within 0.02 %: samplers 9.1 uW, core 69.2 uW, bias 17.8 uW, DAC drivers and vref 27.9 uW, logic 133.3 uW and the ibias pin 17.9 uW. The logic takes half, most of it in the flops that rdy clocks ten times a conversion, the rdy clock tree and the DAC-line drivers, whose load is the cdac inverters' gates. The stretch goal of 250 uW is missed.
+At 5 MS/s and tt, with a near-Nyquist full-scale sine, the macro takes 280.6 uW from all its pins (power row, CI run above): 96.7 uW from vdda, 138.1 uW from vddd, 27.9 uW from vref and 17.9 uW at the ibias pin. The power deck caps its step at 0.2 ns, which reads about 2 % more than a 0.1 ns cap (275.3 uW in the CI run of commit 5a6b981, whose circuits and logic were the same), most of it in vddd. The split by block comes from a copy of the power deck with each block on its own supply, run beside that CI run's power folder by scripts/power_split.py (`make doc`), whose blocks add up to the vdda pin within 0.02 %: samplers 9.1 uW, core 69.8 uW, bias 17.8 uW, DAC drivers and vref 27.9 uW, logic 138.0 uW and the ibias pin 17.9 uW. The logic takes half, most of it in the flops that rdy clocks ten times a conversion, the rdy clock tree and the DAC-line drivers, whose load is the cdac inverters' gates. The stretch goal of 250 uW is missed.
 
 ![Power by block](power_split.png)
 

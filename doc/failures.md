@@ -152,3 +152,8 @@ We made three attempts in scratch copies, each timed by the flow bench with no n
 | Clock gates and clock trees without latency balancing | 0.137 ns | 120.4 uW | 262.7 uW | p_c2_flow, p_c_power |
 
 Bit 9 stayed on rdy, because behind a gate its 0.5 pF DAC lines missed setup at ss_100C by 0.03 ns. The gates alone saved little, since the flow balanced the ring's tree against them with five delay buffers on rdy. With balancing off, the nine gates and the small trees under them still cost 21 uW, about what they save in the flops. The first attempt, a flow setting only, is kept (flow/config.mk). The clock gates change the logic's clocking and were not taken in. The stretch row stays missed.
+
+## CI: over its 30 minutes
+The clean-clone `.ci/run` of commit 5a6b981 took 2287 s on 8 cores. The power deck at tt (1318 s) and the power-down deck (827 s), both with the routed logic as kit cells at a 0.1 ns step cap, were the longest runs, and signoff started the power deck only after the command benches, so it alone set the end of the table. The faults then took 480 s, mostly the missing-codes fault, which runs the model over 20 draws one at a time at about 26 s a draw. About 180 s of each power deck is ngspice expanding the kit cells of the logic before the transient starts (a copy of the tt power run stopped at 2 ns took 180 s).
+
+Both decks now cap the step at 0.2 ns. At tt the power deck reads 280.63 uW against 275.29 uW at 0.1 ns (signoff sim run n_power and the CI run of 5a6b981), with vddd 138.15 against 133.37 uW and vdda and vref within 0.6 %, and the power-down deck reads 1.2076 uA at ff_hot against 1.1756 uA. The model's block runs of one draw go four at a time (about 13 s a draw at tt instead of 27 s), and `make all` builds the routed logic, the co-simulation library and the drawn core side by side. The clean-clone `.ci/run` of commit e921edc took 1487 s, with the faults at 185 s, and ended in SIGNOFF PASS for both configurations.
