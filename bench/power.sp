@@ -10,20 +10,22 @@ Ven en_source 0 pwl(0 0 50n 0 50.5n {vdd})
 .csparam vref_volts = {vref}
 
 .save i(vvdda) i(vvddd) i(vref) i(vibias) valid
-* Step cap 0.2 ns. At tt the deck reads 280.63 uW with this cap (signoff sim run n_power, 916 s)
-* against 275.29 uW with 0.1 ns (.ci/run of commit 5a6b981, 1318 s): vddd 138.15 against
-* 133.37 uW, vdda and vref within 0.6 %, so this cap reads the power about 2 % high for two
-* thirds of the run time. A 1 ns cap stalls the self-timed loop in simulation (scratch ngspice
+* Step cap 0.2 ns. At tt the five periods from 500 to 1500 ns read 280.63 uW with this cap
+* (.ci/run of commit e921edc) against 275.29 uW with 0.1 ns (.ci/run of commit 5a6b981), so this
+* cap reads about 2 % higher. A 1 ns cap stalls the self-timed loop in simulation (scratch ngspice
 * run pwc_1n: no conversion, cmp rings above the supply).
-.tran 0.2n 1.5u
+* Two periods from the first conversion keep the run near 7 minutes. The power of one conversion
+* moves with its code, from 263 to 292 uW at tt, and 300 to 700 ns reads 276.91 uW where 500 to
+* 1500 ns reads 280.67 uW in the same run (scratch copy phsa2 of the tt run above).
+.tran 0.2n 700n
 
 .control
 run
-* Conversions start at the second edge (300 ns); five whole periods after the first of them.
-meas tran ianalog avg i(vvdda) from=500n to=1500n
-meas tran idigital avg i(vvddd) from=500n to=1500n
-meas tran ireference avg i(vref) from=500n to=1500n
-meas tran ibiaspin avg i(vibias) from=500n to=1500n
+* Conversions start at the second edge (300 ns); the first two whole periods.
+meas tran ianalog avg i(vvdda) from=300n to=700n
+meas tran idigital avg i(vvddd) from=300n to=700n
+meas tran ireference avg i(vref) from=300n to=700n
+meas tran ibiaspin avg i(vibias) from=300n to=700n
 let analog_uw = -ianalog * vdd_volts * 1e6
 let digital_uw = -idigital * vdd_volts * 1e6
 let reference_uw = -ireference * vref_volts * 1e6
