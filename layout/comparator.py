@@ -406,8 +406,8 @@ class Block:
         for tap in shapes_of(instance, "tap"):
             ring += tap
 
-        # The first node of each chain rises on met3 from its head and the last drops onto the
-        # guard ring below it; the jumpers go to the channels.
+        # The first node of each chain rises on met3 from its head, the last drops to a vss track
+        # below, and the jumpers go to the channels.
         for chain in (0, 1):
             for index, column in enumerate(resistors.columns(chain)):
                 for node in (index, index + 1):
@@ -419,20 +419,20 @@ class Block:
                     head = bottoms[column]
                     if node == 0:
                         self.risers.append((net, snap(head.center().x), snap(head.bottom + 0.25)))
-                    elif node == RES_SEGMENTS:
-                        x, y_ring = head.center().x, ring.bottom + 0.085
-                        via_stack(self.cell, x, y_ring, "li", "met1")
-                        self.box("met1", x - STUB / 2, y_ring, x + STUB / 2, head.bottom + 0.1, net)
-                        self.metal["met1"].append((db.DBox(x - 0.145, y_ring - 0.145, x + 0.145, y_ring + 0.145), net))
                     else:
                         self.stubs.append((below, head.center().x, head.bottom, -1, net))
 
-        # guard ring to vss at its top corners
+        # The guard ring's sides are strapped in met1 and joined to the vss tracks above and below.
+        # Its local interconnect alone is about 1.7 kohm corner to corner.
         for x in (ring.left + 0.085, ring.right - 0.085):
-            y_ring = ring.top - 0.085
-            via_stack(self.cell, x, y_ring, "li", "met1")
-            self.metal["met1"].append((db.DBox(x - 0.145, y_ring - 0.145, x + 0.145, y_ring + 0.145), "vss"))
-            self.stubs.append((above, x, y_ring, 1, "vss"))
+            self.box("met1", x - STUB / 2, ring.bottom, x + STUB / 2, ring.top, "vss")
+            count = int((ring.height() - 0.17) / 0.36)
+            start = snap(ring.center().y - (count - 1) / 2 * 0.36)
+            for step in range(count):
+                y_cut = start + step * 0.36
+                rect(self.cell, "mcon", x - 0.085, y_cut - 0.085, x + 0.085, y_cut + 0.085)
+            self.stubs.append((above, x, ring.top, 1, "vss"))
+            self.stubs.append((below, x, ring.bottom, -1, "vss"))
         return y + instance.dbbox().height()
 
     # routing
@@ -900,6 +900,8 @@ def draw_preamp(block):
                 raise ValueError(f"the segments of XR{side} are not one series chain")
         ends.append((nets.get(chain[0][1][0], chain[0][1][0]), nets.get(chain[-1][1][1], chain[-1][1][1])))
     (plus_load, plus_end), (minus_load, minus_end) = ends
+    if plus_end != "vss" or minus_end != "vss":
+        raise ValueError("the loads must end on vss, where their chains and the guard ring are tied")
     resistors = Resistors(f"{model}_{size['w']:.2f}".replace(".", "p"), size["w"], size["l"] * RES_SEGMENTS,
                           [(plus_load, plus_end), (minus_load, minus_end)])
 
@@ -914,7 +916,7 @@ def draw_preamp(block):
         Channel("inputs", [[plus_drain], 1.0, [minus_drain], [tail_source], [tail_drain]]),
         pair,
         Channel("pair_gates", gates, taps={"vdd": "n"}, bridges=[tail_gate]),
-        Channel("load_bottom", apart(resistors.jumpers("bottom"))),
+        Channel("load_bottom", [["vss"]] + apart(resistors.jumpers("bottom"))),
         Row("loads", "up", resistors=resistors),
         Channel("load_top", apart(resistors.jumpers("top")) + [[plus_end]]),
     ]
