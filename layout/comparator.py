@@ -34,6 +34,8 @@ SPINE_PITCH = 0.5
 SPINE_CLEAR = 1.0       # outermost device to the first spine
 RAIL_OVERHANG = 0.3     # tap rails reach past the outermost device
 WELL_MARGIN = 0.6
+TAP_SPACE = 0.3         # p diffusion to an n-tap strip
+TAP_WIDTH = 0.41
 MET_SPACE = 0.14
 STRAP = 0.34            # met3 strap, encloses a via2 cut on every side
 STRAP_SPACE = 0.3
@@ -107,13 +109,15 @@ def stripes_of(source, drain, fingers):
 
 class Row:
     def __init__(self, name, gate_side, center=(), pairs=(), resistors=None, gap=DEVICE_GAP, bars=False,
-                 joined=False):
+                 joined=False, axis=None):
         # bars joins the gate contacts of a multi-finger device on met1, so one stub serves them
         # all; joined carries the bar of the pair next to the axis across it, so that pair's
-        # gate needs no track at all and gets its pin on the bar
+        # gate needs no track at all and gets its pin on the bar. axis is the gap between the two
+        # devices next to the axis, three gaps unless given, which leaves the latch room for clkl.
         self.name, self.gate_side = name, gate_side
         self.center, self.pairs, self.resistors = list(center), list(pairs), resistors
         self.gap, self.bars, self.joined = gap, bars, joined
+        self.axis = 3 * gap if axis is None else axis
 
     def devices(self):
         return self.center + [device for pair in self.pairs for device in pair]
@@ -235,6 +239,7 @@ class Block:
         self.placed = {}        # (row name, device name, mirrored) -> Device, the outermost of its units
         self.metal = {"met1": [], "met2": [], "met3": []}   # (box, net) of the routing, for the short check
         self.device_metal = []  # (box, net) of the devices' own met1, which straps keep off
+        self.rails = []         # (x1, x2, y) of every tap strip under a track
 
     def neighbours(self, row):
         index = self.stack.index(row)
@@ -307,7 +312,7 @@ class Block:
             return instance.dbbox()
 
         # from the axis outwards, each right-hand device mirrors its left-hand partner
-        edge = -row.gap / 2
+        edge = row.gap - row.axis / 2
         for device in row.center:
             edge = min(edge, put(device, center_x=0.0).left)
         for left, right in row.pairs:
@@ -758,6 +763,7 @@ class Block:
     def rail(self, x1, x2, y, kind, net, vias=()):
         """A tap strip under a track, tying the well (kind n) or the substrate (kind p); its via
         cuts keep clear of the vias that stubs already put on the track."""
+        self.rails.append((x1, x2, y))
         rect(self.cell, "tap", x1, y - 0.205, x2, y + 0.205)
         rect(self.cell, "nsdm" if kind == "n" else "psdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
         rect(self.cell, "li", x1 + 0.04, y - 0.125, x2 - 0.04, y + 0.125)
@@ -882,7 +888,7 @@ def draw_preamp(block):
     plus = transistor("XMinp", stripes_of(plus_source, plus_drain, PAIR_FINGERS), PAIR_FINGERS, share=2)
     minus = transistor("XMinn", stripes_of(minus_source, minus_drain, PAIR_FINGERS), PAIR_FINGERS, share=2)
     dummy = Device("dummy", plus.model, plus.w, plus.l, plus.nf, ["vdd"] * (plus.nf + 1), DUMMY_GATE)
-    pair = Row("pair", "up", bars=True, joined=True, gap=0.3,
+    pair = Row("pair", "up", bars=True, joined=True, gap=0.3, axis=0.3,
                pairs=[(device, Device(device.name, device.model, device.w, device.l, device.nf, device.nets,
                                       device.gate, mirror=True)) for device in (minus, plus, dummy, tail)])
 
@@ -921,6 +927,23 @@ def draw_preamp(block):
         Channel("load_top", apart(resistors.jumpers("top")) + [[plus_end]]),
     ]
     return pair
+
+
+def well_tap(cell, box, li):
+    """An n-tap strip with contacts along it and local interconnect li, but no metal, so stubs may cross it."""
+    rect(cell, "tap", box.left, box.bottom, box.right, box.top)
+    rect(cell, "nsdm", box.left - 0.125, box.bottom - 0.125, box.right + 0.125, box.top + 0.125)
+    rect(cell, "li", li.left, li.bottom, li.right, li.top)
+    along = box.width() >= box.height()
+    length = box.width() if along else box.height()
+    middle = box.center().y if along else box.center().x
+    start_at = box.left if along else box.bottom
+    count = int((length - 0.24 - 0.17) / 0.34) + 1
+    first = snap(start_at + (length - (count - 1) * 0.34) / 2)
+    for index in range(count):
+        u, v = first + index * 0.34, middle
+        x, y = (u, v) if along else (v, u)
+        rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
 
 # channel of each pin
@@ -982,11 +1005,34 @@ def draw_comparator(layout, labels=False, folder=None, drops=None):
         keep_out.append((db.DBox(x - half, -1.0, x + half, y + half), net))
     block.route(pins, keep_out)
 
-    # one n-well over the pmos rows, from the latch's lower row to the pair
+    # The latch's pmos rows share one n-well. The preamplifier's pair sits in a well of its own,
+    # away from the latch's switching nodes, with an n-tap ring of local interconnect under the
+    # stubs and the vdd rail of its gate channel as the ring's top side.
     x1 = block.x_min - RAIL_OVERHANG - WELL_MARGIN
     x2 = block.x_max + RAIL_OVERHANG + WELL_MARGIN
+    latch_rows = [row for row in block.rows() if row.name.startswith("pmos")]
     rect(cell, "nwell", x1, min(item.instance.dbbox().bottom for item in lower.devices()),
-         x2, max(channels["pair_gates"].track_y("vdd"), max(item.instance.dbbox().top for item in pair.devices()))
+         x2, max(item.instance.dbbox().top for row in latch_rows for item in row.devices()))
+
+    diffs = [shapes_of(item.instance, "diff")[0] for item in pair.devices()]
+    top = channels["pair_gates"].track_y("vdd")
+    inner = db.DBox(min(box.left for box in diffs) - TAP_SPACE, min(box.bottom for box in diffs) - TAP_SPACE,
+                    max(box.right for box in diffs) + TAP_SPACE, top)
+    # the sides' li runs on into the rail's li, which is 0.25 um wide
+    bottom_y, left_x, right_x = inner.bottom - TAP_WIDTH / 2, inner.left - TAP_WIDTH / 2, inner.right + TAP_WIDTH / 2
+    well_tap(cell, db.DBox(inner.left, inner.bottom - TAP_WIDTH, inner.right, inner.bottom),
+             db.DBox(left_x, bottom_y - 0.085, right_x, bottom_y + 0.085))
+    for x in (left_x, right_x):
+        well_tap(cell, db.DBox(x - TAP_WIDTH / 2, inner.bottom - TAP_WIDTH, x + TAP_WIDTH / 2, top),
+                 db.DBox(x - 0.085, bottom_y - 0.085, x + 0.085, top + 0.125))
+
+    # the top side is the rail where it has room, and tap without metal between its pieces
+    pieces = sorted((x1, x2) for x1, x2, y in block.rails if abs(y - top) < 1e-3)
+    for (_, gap_left), (gap_right, _) in zip(pieces, pieces[1:]):
+        well_tap(cell, db.DBox(gap_left, top - TAP_WIDTH / 2, gap_right, top + TAP_WIDTH / 2),
+                 db.DBox(gap_left - 0.04, top - 0.085, gap_right + 0.04, top + 0.085))
+    rect(cell, "nwell", inner.left - TAP_WIDTH - 0.18, inner.bottom - TAP_WIDTH - 0.18,
+         inner.right + TAP_WIDTH + 0.18, max(top, max(item.instance.dbbox().top for item in pair.devices()))
          + WELL_MARGIN)
 
     if labels:
