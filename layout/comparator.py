@@ -44,7 +44,7 @@ STRAP_COST = 1.0        # a um of strap loads a net about as much as a um of tra
 STRAP_FRINGE = 0.7      # device met1 under a strap's edge, um of track per um of run
 
 # nets that mirror each other across the axis
-PAIRS = [("xn", "xp"), ("dn", "dp"), ("xnb", "xpb"), ("outn", "outp")]
+PAIRS = [("pop", "pon"), ("xn", "xp"), ("dn", "dp"), ("xnb", "xpb"), ("outn", "outp")]
 
 # Supplies are joined by met1 spines beyond the rails at both edges; every other net by straps.
 SUPPLIES = ["vss", "vdd"]
@@ -151,38 +151,61 @@ class Resistors:
         return "bottom" if index % 2 == 0 else "top"
 
     def jumpers(self, side):
-        """Jumpers of both chains on one side, packed into as few shared slots as their columns allow."""
-        found = []
-        for chain in (0, 1):
-            columns = self.columns(chain)
-            for index in range(1, RES_SEGMENTS):
-                if self.side(index) == side:
-                    found.append((sorted(columns[index - 1:index + 1]), self.node(chain, index)))
+        """Jumpers of both chains on one side as (slots, crossed). Each jumper shares its slot with
+        its mirror image in the other chain, so both loads see the same neighbours. A jumper that
+        overlaps its mirror image crosses the axis, and the two take a slot each and change slots
+        at the axis, as crossed names them (the first net's left half on the first net's slot)."""
+        last = 2 * RES_SEGMENTS - 1
+        units, crossed = [], []
+        for index in range(1, RES_SEGMENTS):
+            if self.side(index) != side:
+                continue
+            first = sorted(self.columns(0)[index - 1:index + 1])
+            mirror = [last - first[1], last - first[0]]
+            nets = (self.node(0, index), self.node(1, index))
+            if first[1] < mirror[0] or mirror[1] < first[0]:
+                units.append(([first, mirror], list(nets)))
+            else:
+                crossed.append((first, nets))
+        if len(crossed) > 1:
+            raise ValueError(f"more than one pair of {side} jumpers crosses the axis")
+        if crossed:
+            # first net: its left part and the second's right part on one slot, the rest on another
+            (low, high), nets = crossed[0]
+            units.append(([[low, last - low]], [nets[0]]))
+            units.append(([[last - high, high]], [nets[1]]))
+
         slots = []
-        for span, net in sorted(found):
+        for spans, nets in sorted(units, key=lambda unit: min(span[0] for span in unit[0])):
             for slot in slots:
-                if slot[-1][0][1] < span[0]:
-                    slot.append((span, net))
+                if all(span[1] < other[0] or other[1] < span[0] for span in spans for other in slot[0]):
+                    slot[0].extend(spans)
+                    slot[1].extend(nets)
                     break
             else:
-                slots.append([(span, net)])
-        return [[net for _, net in slot] for slot in slots]
+                slots.append((list(spans), list(nets)))
+        return [nets for _, nets in slots], (crossed[0][1] if crossed else ())
 
 
 class Channel:
-    def __init__(self, name, slots, taps=None, joined=(), bridges=(), matched=()):
+    def __init__(self, name, slots, taps=None, joined=(), bridges=(), matched=(), crossed=(), cross_layer="met1"):
         # A slot is ("rail", net, "n" or "p"), a list of nets that share it side by side, or a
         # number, which is extra space between its neighbours. taps puts a tap strip of the
         # given kind under a supply's track wherever no stub crosses it. A supply in joined runs
         # across the whole block and so joins the spines of both sides. A net in bridges keeps
         # a short track on each side of the axis, and met4 joins the two over the load resistors.
         # Every track of a net in matched spans the union of that net's tracks in the channel.
+        # crossed names two nets that change tracks at the axis: the first runs on its own slot
+        # left of the axis and on the second's right of it, so each sees both slots' neighbours
+        # over equal lengths.
         self.name = name
         self.slots = [slot if isinstance(slot, (tuple, int, float)) else list(slot) for slot in slots]
         self.taps = taps or {}
         self.joined = set(joined)
         self.bridges = set(bridges)
         self.matched = set(matched)
+        self.crossed = tuple(crossed)
+        self.cross_layer = cross_layer
         self.y = None
 
     @staticmethod
@@ -240,6 +263,7 @@ class Block:
         self.metal = {"met1": [], "met2": [], "met3": []}   # (box, net) of the routing, for the short check
         self.device_metal = []  # (box, net) of the devices' own met1, which straps keep off
         self.rails = []         # (x1, x2, y) of every tap strip under a track
+        self.crossed_pins = {}  # net -> pin box of a crossed pair
 
     def neighbours(self, row):
         index = self.stack.index(row)
@@ -447,7 +471,12 @@ class Block:
         self.metal["met3"] += list(keep_out)
 
         ends = {}
+        for channel in self.channels():
+            if channel.crossed:
+                self.cross(channel, pins)
         for channel, x, edge, side, net in self.stubs:
+            if net in channel.crossed:
+                continue
             index = channel.slot_of(net, side)
             self.box("met1", x - STUB / 2, edge - 0.1 * side, x + STUB / 2, channel.slot_y(index), net)
             if not isinstance(channel.slots[index], tuple):
@@ -462,7 +491,7 @@ class Block:
             elif net not in SUPPLIES:
                 spans[(name, index, net)] = [min(xs), max(xs)]
         for net, (channel, x) in pins.items():
-            if net in SUPPLIES or net in channel.bridges:
+            if net in SUPPLIES or net in channel.bridges or net in channel.crossed:
                 continue
             found = (channel.name, channel.slot_of(net), net)
             left, right = spans.get(found, [x, x])
@@ -523,6 +552,7 @@ class Block:
                             self.rail(x1, x2, y, channel.taps[net], net, ends.get((channel.name, index, net), ()))
 
         self.pin_boxes = dict(self.row_pins)
+        self.pin_boxes.update(self.crossed_pins)
         for channel in self.channels():
             for index, slot in enumerate(channel.slots):
                 if isinstance(slot, (int, float)):
@@ -568,6 +598,68 @@ class Block:
                     self.via(x, y, net)
         self.check()
 
+    def cross(self, channel, pins, gap=0.5):
+        """Tracks, stubs, riser straps and pins of a channel's crossed pair. The first net changes
+        slots on met2 at the axis, and the second passes it on the channel's cross layer between
+        the slots, with its tracks ending gap short of the axis."""
+        first, second = channel.crossed
+        low, high = channel.track_y(first), channel.track_y(second)
+
+        def landing(net, x):
+            return low if (x < 0) == (net == first) else high
+
+        reach, landed = {low: [0.0], high: [0.0]}, {}
+        for stub_channel, x, edge, side, net in self.stubs:
+            if stub_channel is channel and net in channel.crossed:
+                y = landing(net, x)
+                self.box("met1", x - STUB / 2, edge - 0.1 * side, x + STUB / 2, y, net)
+                landed.setdefault((net, y), []).append(x)
+                reach[y].append(abs(x))
+        for (net, y), xs in landed.items():
+            for x in self.join_pads(sorted(xs), y, net):
+                self.via(x, y, net)
+
+        # risers from above come down on met3 to the track on their own side
+        for net, x, y in self.risers:
+            if net not in channel.crossed:
+                continue
+            y_track = landing(net, x)
+            self.box("met3", x - STRAP / 2, y_track - STRAP / 2, x + STRAP / 2, y + STRAP / 2, net)
+            rect(self.cell, "via2", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
+            self.box("met2", x - VIA2_PAD / 2, y_track - VIA2_PAD / 2, x + VIA2_PAD / 2, y_track + VIA2_PAD / 2, net)
+            reach[y_track].append(abs(x))
+
+        # each slot's two tracks reach equally far from the axis
+        extent = {y: max(found) + PAD / 2 for y, found in reach.items()}
+
+        # first: both tracks and the jog on met2
+        self.box("met2", -extent[low], low - TRACK / 2, TRACK / 2, low + TRACK / 2, first)
+        self.box("met2", -TRACK / 2, low - TRACK / 2, TRACK / 2, high + TRACK / 2, first)
+        self.box("met2", -TRACK / 2, high - TRACK / 2, extent[high], high + TRACK / 2, first)
+
+        # second: tracks that stop short of the axis, and a met1 jumper between them
+        middle = snap((low + high) / 2)
+        self.box("met2", -extent[high], high - TRACK / 2, -gap + PAD / 2, high + TRACK / 2, second)
+        self.box("met2", gap - PAD / 2, low - TRACK / 2, extent[low], low + TRACK / 2, second)
+        layer = channel.cross_layer
+        width = STUB if layer == "met1" else 0.49
+        for x, y in ((-gap, high), (gap, low)):
+            if layer == "met1":
+                self.via(x, y, second)
+            else:
+                via_stack(self.cell, x, y, "met2", "met3")
+                self.box("met2", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2, second)
+                self.box("met3", x - 0.245, y - 0.245, x + 0.245, y + 0.245, second)
+        for x1, y1, x2, y2 in ((-gap, high, -gap, middle), (-gap, middle, gap, middle), (gap, middle, gap, low)):
+            self.box(layer, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2,
+                     max(y1, y2) + width / 2, second)
+
+        for net in channel.crossed:
+            if net in pins and pins[net][0] is channel:
+                x = pins[net][1]
+                y = landing(net, x)
+                self.crossed_pins[net] = db.DBox(x - PAD / 2, y - TRACK / 2, x + PAD / 2, y + TRACK / 2)
+
     def tap_room(self, channel, index, net, pieces, clear=0.3, shortest=1.0):
         """Stretches of a supply track's pieces that no stub of another net crosses, where a tap
         strip and its met1 fit; within the devices' extent, since past it the spines pass."""
@@ -612,8 +704,10 @@ class Block:
             if net not in SUPPLIES and "#" not in net:
                 nodes.setdefault(net, []).append({"at": name, "y": self.channel(name).slot_y(index), "span": span,
                                                   "fixed": False})
+        crossed = {net for channel in self.channels() for net in channel.crossed}
         for net, x, y in self.risers:
-            nodes.setdefault(net, []).append({"at": "riser", "y": y, "span": [x, x], "fixed": True})
+            if net not in crossed:
+                nodes.setdefault(net, []).append({"at": "riser", "y": y, "span": [x, x], "fixed": True})
 
         order = [net for net in STRAP_ORDER if net in nodes]
         order += sorted(net for net in nodes if net not in order and partner(net) not in order)
@@ -917,14 +1011,21 @@ def draw_preamp(block):
     if DUMMY_GATE not in ("vdd", plus_gate, minus_gate):
         gates.insert(0, [DUMMY_GATE])
 
+    # Jumpers that cross the axis pass the loads' chain ends on met3.
+    bottom, bottom_crossed = resistors.jumpers("bottom")
+    top, top_crossed = resistors.jumpers("top")
+
     block.stack += [
         # latch inputs from below, the pair's drains and sources from above
-        Channel("inputs", [[plus_drain], 1.0, [minus_drain], [tail_source], [tail_drain]]),
+        # The preamplifier's outputs cross at the axis, so each runs half its length next to the
+        # latch's pair and half a slot higher, and both see the latch alike.
+        Channel("inputs", [[minus_drain], 1.0, [plus_drain], [tail_source], [tail_drain]],
+                crossed=[minus_drain, plus_drain]),
         pair,
         Channel("pair_gates", gates, taps={"vdd": "n"}, bridges=[tail_gate]),
-        Channel("load_bottom", [["vss"]] + apart(resistors.jumpers("bottom"))),
+        Channel("load_bottom", [["vss"]] + apart(bottom), crossed=bottom_crossed, cross_layer="met3"),
         Row("loads", "up", resistors=resistors),
-        Channel("load_top", apart(resistors.jumpers("top")) + [[plus_end]]),
+        Channel("load_top", apart(top) + [[plus_end]], crossed=top_crossed, cross_layer="met3"),
     ]
     return pair
 
