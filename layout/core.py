@@ -23,7 +23,9 @@ SUPPLY = 1.0         # met3 supply width, a few hundred uA at most
 TRACK_PITCH = 1.0    # met4 tracks in the gap, 0.49 um via pads 0.51 um apart
 
 # comparator to loop, through the gap: (net, met4 track from the top of the gap, for a net that jogs)
-THROUGH_GAP = [("outp", 0), ("outn", 1), ("clkl", 2)]
+THROUGH_GAP = [("outn", 0), ("outp", 2), ("clkl", 1)]
+OUTPUTS = ("outp", "outn")
+CLEAR_CLKL = 1.0     # an output's met4 ends this far past the clkl drop it crosses
 
 # ports: (net, block)
 PORTS = [("inp", "comparator"), ("inn", "comparator"), ("vbp", "comparator"),
@@ -70,7 +72,20 @@ def draw_core(layout, labels=True):
     top.insert(db.DCellInstArray(loop.cell_index(), db.DTrans(loop_x, loop_y)))
     pins = {"comparator": dict(comparator_pins), "loop": moved(loop_pins, loop_x, loop_y)}
 
-    # outputs and latch clock: met3 down from the comparator, met4 across the gap, met3 down to the loop
+    # outputs and latch clock: met3 down from the comparator, met4 across the gap, met3 down to the loop.
+    # The loop takes both outputs at its right end, so outn crosses the gap and the clkl drop while
+    # outp barely jogs. outp's met4 runs back past the clkl drop and on beyond the loop's pin, up to
+    # the loop's edge, until it is as long as outn's, so both outputs carry the same wire and cross
+    # clkl once.
+    clkl_x = centre(pins["comparator"]["clkl"])[0]
+    spans = {net: sorted((centre(pins["comparator"][net])[0], centre(pins["loop"][net])[0])) for net in OUTPUTS}
+    length = max(right - left for left, right in spans.values())
+    edge = lower.right + loop_x - SIGNAL
+    for net, (left, right) in spans.items():
+        if not left < clkl_x < right:
+            left = min(left, clkl_x - CLEAR_CLKL)
+            right = min(edge, max(right, left + length))
+            spans[net] = [min(left, right - length), right]
     for net, track in THROUGH_GAP:
         x1, y1 = centre(pins["comparator"][net])
         x2, y2 = centre(pins["loop"][net])
@@ -82,7 +97,8 @@ def draw_core(layout, labels=True):
         y = upper.bottom - TRACK_PITCH * (track + 0.6)
         devices.wire(top, "met3", [(x1, y1), (x1, y)], SIGNAL)
         devices.via_stack(top, x1, y, "met3", "met4")
-        devices.wire(top, "met4", [(x1, y), (x2, y)], SIGNAL)
+        left, right = spans[net] if net in OUTPUTS else sorted((x1, x2))
+        devices.wire(top, "met4", [(left, y), (right, y)], SIGNAL)
         devices.via_stack(top, x2, y, "met3", "met4")
         devices.wire(top, "met3", [(x2, y), (x2, y2)], SIGNAL)
         devices.via_stack(top, x2, y2, "met2", "met3")
