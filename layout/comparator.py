@@ -85,14 +85,25 @@ def partner(net):
 
 
 class Device:
-    def __init__(self, name, model, w, l, nf, nets, gate, mirror=False, align=None):
+    def __init__(self, name, model, w, l, nf, nets, gate, mirror=False, align=None, dummy=None):
+        # A dummy has every terminal on one supply, which LVS drops as a shorted device, and is
+        # tied in the channel that dummy names ("drain" or "gate"), where that supply runs. Facing
+        # its drain channel, its gate contact is drawn on that side.
         self.name, self.model, self.w, self.l, self.nf = name, model, w, l, nf
         self.nets, self.gate, self.mirror, self.align = nets, gate, mirror, align
+        self.dummy = dummy
         self.instance = None
 
     def spec(self, gate_side):
+        up = (gate_side == "up") != (self.dummy == "drain")
         return self.model, {"w": round(self.w / self.nf, 3), "l": self.l, "nf": self.nf, "guard": 0,
-                            "topc": int(gate_side == "up"), "botc": int(gate_side == "down")}
+                            "topc": int(up), "botc": int(not up)}
+
+
+def dummies(device, supply, facing="drain"):
+    """A tied dummy of device's size for each end of a row, as a mirrored pair."""
+    return [tuple(Device(f"{device.name}_dummy", device.model, device.w / device.nf, device.l, 1,
+                         [supply, supply], supply, mirror=mirror, dummy=facing) for mirror in (False, True))]
 
 
 def check_fingers(name, size, count):
@@ -192,7 +203,7 @@ class Channel:
         # A slot is ("rail", net, "n" or "p"), a list of nets that share it side by side, or a
         # number, which is extra space between its neighbours. taps puts a tap strip of the
         # given kind under a supply's track wherever no stub crosses it. A supply in joined runs
-        # across the whole block and so joins the spines of both sides. A net in bridges keeps
+        # across the whole block on its lowest slot and so joins the spines of both sides. A net in bridges keeps
         # a short track on each side of the axis, and met4 joins the two over the load resistors.
         # Every track of a net in matched spans the union of that net's tracks in the channel.
         # crossed names two nets that change tracks at the axis: the first runs on its own slot
@@ -264,6 +275,7 @@ class Block:
         self.device_metal = []  # (box, net) of the devices' own met1, which straps keep off
         self.rails = []         # (x1, x2, y) of every tap strip under a track
         self.crossed_pins = {}  # net -> pin box of a crossed pair
+        self.dummy_blocks = []  # (channel, x1, x2, device edge, direction, supply) of every dummy
 
     def neighbours(self, row):
         index = self.stack.index(row)
@@ -301,7 +313,7 @@ class Block:
                 specs[key(device.spec(row.gate_side))] = device.spec(row.gate_side)
                 for net in device.nets:
                     drain_channel.add(net)
-                if not (row.joined and device in row.pairs[0]):
+                if not (row.joined and device in row.pairs[0]) and not device.dummy:
                     gate_channel.add(device.gate)
         names = {spec: str(index) for index, spec in enumerate(specs)}
         paths = generate({names[spec]: specs[spec] for spec in specs}, self.folder)
@@ -354,12 +366,33 @@ class Block:
             edge = box.left
 
         # align the row on its gate side, which keeps the gate stubs short
-        height = max(instance.dbbox().height() for instance in instances)
+        height = max(device.instance.dbbox().height() for device in row.devices() if not device.dummy)
         if row.gate_side == "up":
             for instance in instances:
                 instance.transform(db.DTrans(0, height - instance.dbbox().height()))
 
+        # a dummy's diffusion lines up with its neighbour's
+        for index, (left, right) in enumerate(row.pairs):
+            if left.dummy and index:
+                neighbour = shapes_of(row.pairs[index - 1][0].instance, "diff")[0]
+                shift = neighbour.top - shapes_of(left.instance, "diff")[0].top
+                for device in (left, right):
+                    device.instance.transform(db.DTrans(0, shift))
+
         for device in row.devices():
+            if device.dummy:
+                # one met1 block joins the gate and both stripes and runs to the supply's track
+                channel = drain_channel if device.dummy == "drain" else gate_channel
+                facing = row.gate_side if device.dummy == "drain" else {"up": "down", "down": "up"}[row.gate_side]
+                terminals = self.stripes(device.instance, facing) + self.gates(device.instance)
+                xs = [x for x, _, _ in terminals]
+                side = terminals[0][2]
+                edges = [edge_y for _, edge_y, _ in terminals[:2]]
+                edge_y = max(edges) if side < 0 else min(edges)
+                self.dummy_blocks.append((channel, min(xs) - STUB / 2, max(xs) + STUB / 2, edge_y, side,
+                                          device.gate))
+                self.stubs.append((channel, snap((min(xs) + max(xs)) / 2), edge_y, side, device.gate))
+                continue
             nets = device.nets[::-1] if device.mirror else device.nets
             for (x, edge_y, side), net in zip(self.stripes(device.instance, row.gate_side), nets):
                 self.stubs.append((drain_channel, x, edge_y, side, net))
@@ -471,6 +504,8 @@ class Block:
         self.metal["met3"] += list(keep_out)
 
         ends = {}
+        for channel, x1, x2, edge, side, net in self.dummy_blocks:
+            self.box("met1", x1, edge - 0.1 * side, x2, channel.slot_y(channel.slot_of(net, side)), net)
         for channel in self.channels():
             if channel.crossed:
                 self.cross(channel, pins)
@@ -536,7 +571,7 @@ class Block:
                         continue
                     left_spine, right_spine = spines[net]
                     y = channel.slot_y(index)
-                    if isinstance(slot, tuple) or net in channel.joined:
+                    if isinstance(slot, tuple) or net in channel.joined and index == channel.slot_of(net):
                         pieces = [(left_spine, right_spine)]
                     else:
                         xs = sorted(ends.get((channel.name, index, net), ()))
@@ -929,6 +964,10 @@ def draw_latch(block):
                 + pairs("XMonp", "XMopp", align="XMonn"))
     inputs = Row("pmos_inputs", "up", pairs=pairs("XMinp", "XMinn", units=2))
 
+    # tied dummies at both ends of every row, each the size of its neighbour
+    for row, supply in ((nmos, "vss"), (lower, "vdd"), (inputs, "vdd")):
+        row.pairs += dummies(row.pairs[-1][0], supply)
+
     block.stack += [
         Channel("latch_drains_n", [("rail", "vss", "p"), ["outn", "outp"], ["xnb", "xpb"], ["dn", "dp"],
                                    ["clkb"], ["xn", "xp"]]),
@@ -940,8 +979,9 @@ def draw_latch(block):
         Channel("latch_gates", [["xnb", "xpb"], ["clkb"], 0.3, ["xp"], 0.3, ["clkl"], 0.3, ["xn"], 0.3, ["clkb"]],
                 matched=["clkb"]),
         lower,
+        # The top vdd track serves only the pair's dummies at the row's ends.
         Channel("latch_drains_p", [["outn", "outp"], ["xnb", "xpb"], ["vdd"], ["clkb"], ["xn", "xp"],
-                                   ["latch_tail"], ["dn", "dp"]], taps={"vdd": "n"}, joined=["vdd"]),
+                                   ["latch_tail"], ["dn", "dp"], ["vdd"]], taps={"vdd": "n"}, joined=["vdd"]),
         inputs,
     ]
     return lower, inputs
@@ -1124,17 +1164,20 @@ def draw_comparator(layout, labels=False, folder=None, drops=None):
     well_tap(cell, db.DBox(inner.left, inner.bottom - TAP_WIDTH, inner.right, inner.bottom),
              db.DBox(left_x, bottom_y - 0.085, right_x, bottom_y + 0.085))
     for x in (left_x, right_x):
-        well_tap(cell, db.DBox(x - TAP_WIDTH / 2, inner.bottom - TAP_WIDTH, x + TAP_WIDTH / 2, top),
+        well_tap(cell, db.DBox(x - TAP_WIDTH / 2, inner.bottom, x + TAP_WIDTH / 2, top - TAP_WIDTH / 2),
                  db.DBox(x - 0.085, bottom_y - 0.085, x + 0.085, top + 0.125))
+        rect(cell, "tap", x - TAP_WIDTH / 2, inner.bottom - TAP_WIDTH, x + TAP_WIDTH / 2, inner.bottom)
+        rect(cell, "nsdm", x - TAP_WIDTH / 2 - 0.125, inner.bottom - TAP_WIDTH - 0.125, x + TAP_WIDTH / 2 + 0.125,
+             inner.bottom + 0.125)
 
     # the top side is the rail where it has room, and tap without metal between its pieces
     pieces = sorted((x1, x2) for x1, x2, y in block.rails if abs(y - top) < 1e-3)
     for (_, gap_left), (gap_right, _) in zip(pieces, pieces[1:]):
         well_tap(cell, db.DBox(gap_left, top - TAP_WIDTH / 2, gap_right, top + TAP_WIDTH / 2),
                  db.DBox(gap_left - 0.04, top - 0.085, gap_right + 0.04, top + 0.085))
-    rect(cell, "nwell", inner.left - TAP_WIDTH - 0.18, inner.bottom - TAP_WIDTH - 0.18,
-         inner.right + TAP_WIDTH + 0.18, max(top, max(item.instance.dbbox().top for item in pair.devices()))
-         + WELL_MARGIN)
+    rect(cell, "nwell", min([inner.left - TAP_WIDTH] + [piece[0] for piece in pieces]) - 0.18,
+         inner.bottom - TAP_WIDTH - 0.18, max([inner.right + TAP_WIDTH] + [piece[1] for piece in pieces]) + 0.18,
+         max(top, max(item.instance.dbbox().top for item in pair.devices())) + WELL_MARGIN)
 
     if labels:
         for net, box in block.pin_boxes.items():

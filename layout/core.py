@@ -20,6 +20,7 @@ from loop import draw_loop  # noqa: E402
 GAP = 3.0            # comparator's edge to the loop's, room for two met4 tracks
 SIGNAL = 0.4         # met3 and met4 signal width
 SUPPLY = 1.0         # met3 supply width, a few hundred uA at most
+RAIL = 0.49          # height of the loop's met1 rails
 TRACK_PITCH = 1.0    # met4 tracks in the gap, 0.49 um via pads 0.51 um apart
 
 # comparator to loop, through the gap: (net, met4 track from the top of the gap, for a net that jogs)
@@ -109,6 +110,11 @@ def draw_core(layout, labels=True):
         x, y1 = centre(pins["comparator"][net])
         supply_x[net] = x
         _, y2 = centre(pins["loop"][net])
+
+        # a comparator wider than the loop gets its column on a met1 stretch of the loop's rail
+        rail_left = lower.left + loop_x
+        if x - SUPPLY / 2 < rail_left:
+            devices.rect(top, "met1", x - SUPPLY / 2, y2 - RAIL / 2, rail_left + RAIL, y2 + RAIL / 2)
         for y in (y1, y2):
             devices.via_stack(top, x, y, rail_layer(top, net, x, y), "met3")
         devices.wire(top, "met3", [(x, y1), (x, y2)], SUPPLY)
