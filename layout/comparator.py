@@ -92,6 +92,7 @@ class Device:
         self.name, self.model, self.w, self.l, self.nf = name, model, w, l, nf
         self.nets, self.gate, self.mirror, self.align = nets, gate, mirror, align
         self.dummy = dummy
+        self.at = None          # gate x of a left-hand device placed by position
         self.instance = None
 
     def spec(self, gate_side):
@@ -352,7 +353,12 @@ class Block:
         for device in row.center:
             edge = min(edge, put(device, center_x=0.0).left)
         for left, right in row.pairs:
-            if left.align:
+            if left.at is not None:
+                box = put(left, gate_x=left.at)
+                limit = -row.gap / 2 if left is row.pairs[0][0] and not row.center else edge - row.gap
+                if box.right > limit + 1e-6:
+                    raise ValueError(f"{left.name}, placed at {left.at:g}, overlaps its neighbour")
+            elif left.align:
                 aligned = next(device for (_, name, mirror), device in self.placed.items()
                                if name == left.align and not mirror)
                 box = put(left, gate_x=self.gates(aligned.instance)[0][0])
@@ -1095,6 +1101,22 @@ PIN_CHANNELS = {
 }
 
 
+def drain_columns(row, folder):
+    """x of the drain stripe of each left-hand device of a row, in order from the axis, as place_row
+    will put them; each device must have its drain in its middle."""
+    specs = {str(index): left.spec(row.gate_side) for index, (left, _) in enumerate(row.pairs)}
+    paths = generate(specs, folder)
+    columns, edge = [], -row.axis / 2
+    for index in range(len(row.pairs)):
+        scratch = db.Layout()
+        instance = place(scratch, paths[str(index)], scratch.create_cell("measure"))
+        box = instance.dbbox()
+        stripes = Block.stripes(instance, row.gate_side)
+        columns.append(edge - box.right + stripes[len(stripes) // 2][0])
+        edge -= box.width() + row.gap
+    return columns
+
+
 def draw_comparator(layout, labels=False, folder=None, drops=None):
     """The comparator cell and its pins (net -> met2 DBox in the cell's coordinates). drops maps a
     net to the width of the met3 that the core runs from its pin straight down past the block's
@@ -1103,9 +1125,14 @@ def draw_comparator(layout, labels=False, folder=None, drops=None):
     drops = drops or {}
     cell = layout.create_cell("comparator")
     block = Block(layout, cell, folder or ROOT / "build/layout/devices")
-    lower, _ = draw_latch(block)
+    lower, inputs = draw_latch(block)
     pair = draw_preamp(block)
     channels = {channel.name: channel for channel in block.channels()}
+
+    # The latch's pair units sit under the preamp's drains, so the one stub of each side that
+    # crosses both of the outputs' tracks runs on in line with a latch gate of its own net.
+    for (left, _), x in zip(inputs.pairs, drain_columns(pair, block.folder)):
+        left.at = x
     block.build()
 
     def device(row, name, mirror=False):
