@@ -1028,9 +1028,10 @@ def draw_preamp(block):
     plus = transistor("XMinp", stripes_of(plus_source, plus_drain, PAIR_FINGERS), PAIR_FINGERS, share=2)
     minus = transistor("XMinn", stripes_of(minus_source, minus_drain, PAIR_FINGERS), PAIR_FINGERS, share=2)
     dummy = Device("dummy", plus.model, plus.w, plus.l, plus.nf, ["vdd"] * (plus.nf + 1), DUMMY_GATE)
-    pair = Row("pair", "up", bars=True, joined=True, gap=0.3, axis=0.3,
+    pair = Row("pair", "up", bars=True, joined=True, gap=0.3,
                pairs=[(device, Device(device.name, device.model, device.w, device.l, device.nf, device.nets,
                                       device.gate, mirror=True)) for device in (minus, plus, dummy, tail)])
+    pair.axis = pair.gap
 
     # loads, each a chain of RES_SEGMENTS equal segments XRp1... and XRn1...
     model, _, size = devices["XRp1"]
@@ -1068,7 +1069,8 @@ def draw_preamp(block):
         Channel("inputs", [[minus_drain], 1.0, [plus_drain], [tail_source], [tail_drain]],
                 crossed=[minus_drain, plus_drain]),
         pair,
-        Channel("pair_gates", gates, taps={"vdd": "n"}, bridges=[tail_gate]),
+        # vdd runs the whole width here, because its rail is the top of the pair well's tap ring
+        Channel("pair_gates", gates, taps={"vdd": "n"}, bridges=[tail_gate], joined=["vdd"]),
         Channel("load_bottom", [["vss"]] + apart(bottom), crossed=bottom_crossed, cross_layer="met3"),
         Row("loads", "up", resistors=resistors),
         Channel("load_top", apart(top) + [[plus_end]], crossed=top_crossed, cross_layer="met3"),
