@@ -1069,8 +1069,7 @@ def draw_preamp(block):
         Channel("inputs", [[minus_drain], 1.0, [plus_drain], [tail_source], [tail_drain]],
                 crossed=[minus_drain, plus_drain]),
         pair,
-        # vdd runs the whole width here, because its rail is the top of the pair well's tap ring
-        Channel("pair_gates", gates, taps={"vdd": "n"}, bridges=[tail_gate], joined=["vdd"]),
+        Channel("pair_gates", gates, taps={"vdd": "n"}, bridges=[tail_gate]),
         Channel("load_bottom", [["vss"]] + apart(bottom), crossed=bottom_crossed, cross_layer="met3"),
         Row("loads", "up", resistors=resistors),
         Channel("load_top", apart(top) + [[plus_end]], crossed=top_crossed, cross_layer="met3"),
@@ -1173,6 +1172,13 @@ def draw_comparator(layout, labels=False, folder=None, drops=None):
             x, y = pins[net][1], pins[net][0].track_y(net)
         half = max(width, 0.49) / 2
         keep_out.append((db.DBox(x - half, -1.0, x + half, y + half), net))
+    # The pair well's tap ring has the pair_gates vdd rail for its top side, so vdd runs on that
+    # track at least as far in as the ring's sides, whatever the dummies' gates are tied to.
+    diffs = [shapes_of(item.instance, "diff")[0] for item in pair.devices()]
+    inner = db.DBox(min(box.left for box in diffs) - TAP_SPACE, min(box.bottom for box in diffs) - TAP_SPACE,
+                    max(box.right for box in diffs) + TAP_SPACE, channels["pair_gates"].track_y("vdd"))
+    for x in (inner.left - TAP_WIDTH / 2, inner.right + TAP_WIDTH / 2):
+        block.stubs.append((channels["pair_gates"], snap(x), inner.top, 1, "vdd"))
     block.route(pins, keep_out)
 
     # The latch's pmos rows share one n-well. The preamplifier's pair sits in a well of its own,
@@ -1184,10 +1190,7 @@ def draw_comparator(layout, labels=False, folder=None, drops=None):
     rect(cell, "nwell", x1, min(item.instance.dbbox().bottom for item in lower.devices()),
          x2, max(item.instance.dbbox().top for row in latch_rows for item in row.devices()))
 
-    diffs = [shapes_of(item.instance, "diff")[0] for item in pair.devices()]
-    top = channels["pair_gates"].track_y("vdd")
-    inner = db.DBox(min(box.left for box in diffs) - TAP_SPACE, min(box.bottom for box in diffs) - TAP_SPACE,
-                    max(box.right for box in diffs) + TAP_SPACE, top)
+    top = inner.top
     # the sides' li runs on into the rail's li, which is 0.25 um wide
     bottom_y, left_x, right_x = inner.bottom - TAP_WIDTH / 2, inner.left - TAP_WIDTH / 2, inner.right + TAP_WIDTH / 2
     well_tap(cell, db.DBox(inner.left, inner.bottom - TAP_WIDTH, inner.right, inner.bottom),
