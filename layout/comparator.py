@@ -85,10 +85,9 @@ def partner(net):
 
 
 class Device:
-    def __init__(self, name, model, w, l, nf, nets, gate, mirror=False, align=None, dummy=None):
-        # A dummy has every terminal on one supply, which LVS drops as a shorted device, and is
-        # tied in the channel that dummy names ("drain" or "gate"), where that supply runs. Facing
-        # its drain channel, its gate contact is drawn on that side.
+    def __init__(self, name, model, w, l, nf, nets, gate, mirror=False, align=None, dummy=False):
+        # A dummy has every terminal on one supply, which LVS drops as a shorted device. Its gate
+        # contact is drawn on the drain side, so it is tied in its drain channel with the stripes.
         self.name, self.model, self.w, self.l, self.nf = name, model, w, l, nf
         self.nets, self.gate, self.mirror, self.align = nets, gate, mirror, align
         self.dummy = dummy
@@ -96,15 +95,15 @@ class Device:
         self.instance = None
 
     def spec(self, gate_side):
-        up = (gate_side == "up") != (self.dummy == "drain")
+        up = (gate_side == "up") != self.dummy
         return self.model, {"w": round(self.w / self.nf, 3), "l": self.l, "nf": self.nf, "guard": 0,
                             "topc": int(up), "botc": int(not up)}
 
 
-def dummies(device, supply, facing="drain"):
+def dummies(device, supply):
     """A tied dummy of device's size for each end of a row, as a mirrored pair."""
     return [tuple(Device(f"{device.name}_dummy", device.model, device.w / device.nf, device.l, 1,
-                         [supply, supply], supply, mirror=mirror, dummy=facing) for mirror in (False, True))]
+                         [supply, supply], supply, mirror=mirror, dummy=True) for mirror in (False, True))]
 
 
 def check_fingers(name, size, count):
@@ -200,12 +199,14 @@ class Resistors:
 
 
 class Channel:
-    def __init__(self, name, slots, taps=None, joined=(), bridges=(), matched=(), crossed=(), cross_layer="met1"):
+    def __init__(self, name, slots, taps=None, joined=(), bridges=(), matched=(), crossed=(),
+                 cross_layer="met1"):
         # A slot is ("rail", net, "n" or "p"), a list of nets that share it side by side, or a
         # number, which is extra space between its neighbours. taps puts a tap strip of the
         # given kind under a supply's track wherever no stub crosses it. A supply in joined runs
-        # across the whole block on its lowest slot and so joins the spines of both sides. A net in bridges keeps
-        # a short track on each side of the axis, and met4 joins the two over the load resistors.
+        # across the whole block on its lowest slot and so joins the spines of both sides. A net
+        # in bridges keeps a short track on each side of the axis, and met4 joins the two over
+        # the load resistors.
         # Every track of a net in matched spans the union of that net's tracks in the channel.
         # crossed names two nets that change tracks at the axis: the first runs on its own slot
         # left of the axis and on the second's right of it, so each sees both slots' neighbours
@@ -388,16 +389,14 @@ class Block:
         for device in row.devices():
             if device.dummy:
                 # one met1 block joins the gate and both stripes and runs to the supply's track
-                channel = drain_channel if device.dummy == "drain" else gate_channel
-                facing = row.gate_side if device.dummy == "drain" else {"up": "down", "down": "up"}[row.gate_side]
-                terminals = self.stripes(device.instance, facing) + self.gates(device.instance)
+                terminals = self.stripes(device.instance, row.gate_side) + self.gates(device.instance)
                 xs = [x for x, _, _ in terminals]
                 side = terminals[0][2]
                 edges = [edge_y for _, edge_y, _ in terminals[:2]]
                 edge_y = max(edges) if side < 0 else min(edges)
-                self.dummy_blocks.append((channel, min(xs) - STUB / 2, max(xs) + STUB / 2, edge_y, side,
+                self.dummy_blocks.append((drain_channel, min(xs) - STUB / 2, max(xs) + STUB / 2, edge_y, side,
                                           device.gate))
-                self.stubs.append((channel, snap((min(xs) + max(xs)) / 2), edge_y, side, device.gate))
+                self.stubs.append((drain_channel, snap((min(xs) + max(xs)) / 2), edge_y, side, device.gate))
                 continue
             nets = device.nets[::-1] if device.mirror else device.nets
             for (x, edge_y, side), net in zip(self.stripes(device.instance, row.gate_side), nets):
