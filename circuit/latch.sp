@@ -3,8 +3,8 @@
 .subckt latch inp inn clkl outp outn vdd vss
 
 * PMOS that see the full supply when off are L=0.18, because a pfet_01v8 at
-* L=0.15 leaks about 48 nA per um at ff_hot. The pair and the cross-coupled
-* PMOS sit behind the tail, so they stay at L=0.15.
+* L=0.15 leaks about 48 nA per um at ff_hot. The cross-coupled PMOS sit behind
+* the tail, so they stay at L=0.15.
 
 * Devices drawn in halves are written as their fingers (w is one finger, m the
 * count), because the kit's model bins on the finger's width.
@@ -18,8 +18,11 @@ XMtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 m=2 mult=2 ad=0.29 a
 
 * input pair
 * A higher inp starves its own drain, so the xp side wins.
-XMinp dn inp tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm sets the latch noise, about 5 fF on each preamp output
-XMinn dp inn tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMinp
+* L=0.3 keeps the cross-coupled PMOS's noise off xp and xn, because the pair's
+* higher output resistance degenerates them while the latch integrates. The
+* latch's part of the noise at ff_hot falls from 0.37 to 0.15 LSB.
+XMinp dn inp tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ integrates 1.2 ns longer at ss_cold than at L=0.15
+XMinn dp inn tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMinp
 
 * regeneration
 XMcpp xp xn dp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so dp stays low enough for the pair to stay saturated

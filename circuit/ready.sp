@@ -30,7 +30,7 @@ XMxn4 x outnb xd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * the register's setup time whatever the corner. Its rise is fast.
 XMyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast restore
 XMyn y x ys vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch above the mirror
-XMys ys vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the W=2 L=1 bias diode, 10 uA
+XMys ys vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 12.5 uA from the W=2 L=1 bias diode, lag 0.8 to 1.05 ns over the corners
 
 * ready driver
 XMrp rdy y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the register clock and the delay
