@@ -31,8 +31,19 @@ RON_LEVELS = (0.0, 0.4, 0.8)
 LEAK_VOLTAGE = 0.8
 
 # Block runs of one draw that go at once, each ngspice on one thread. The fault and the
-# sine bench run a draw alone, so this is what keeps a 20-draw model run to minutes.
+# sine bench run a draw alone, so this is what keeps a 20-draw model run to minutes. On a
+# shared machine DORMSAR_BLOCK_WORKERS lowers it.
 BLOCK_WORKERS = 4
+
+
+def block_workers():
+    text = os.environ.get("DORMSAR_BLOCK_WORKERS", "")
+    if not text:
+        return BLOCK_WORKERS
+    if not text.isdigit() or int(text) < 1:
+        raise RecordError(f"DORMSAR_BLOCK_WORKERS is {text!r}, not a count of runs")
+    return int(text)
+
 
 # Droop time between decisions, the specification's 140 ns conversion over ten
 # decisions. The bit loop is faster at every corner, so this bounds the droop.
@@ -408,7 +419,7 @@ def measure_parameters(env):
     noise.require_extracted_core(env["netlist"])
     # The runs are independent and each writes its own files, so they go side by side; the
     # slowest ones start first, and an error in any of them stops the bench.
-    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=block_workers()) as pool:
         offset_run = pool.submit(comparator_offsets, env)
         noise_runs = [pool.submit(noise.comparator_noise, env, level) for level in NOISE_COMMON_MODES]
         capacitance_run = pool.submit(top_plate_capacitances, env)
