@@ -1,13 +1,14 @@
-# sar_logic constraints, read by the flow and by bench/flow.sh
+# sar_logic constraints, read by the flow, by bench/flow.sh and by the bitloop bench's margin
 
 # Core figures by Liberty corner
 # Each entry holds, in ns: conv's least fall after rdy rises (held on the conv port below), rdy's
 # and cmp's falls after conv falls, and the time the DAC lines may take after rdy rises. The middle
 # two come from the bitloop deck on the extracted core, run with conv falling 1 ns after the tenth
-# rdy and a residue of either sign: 1.89 and 1.66 ns at ss_cold, 1.86 and 1.61 ns at ss_hot, 1.11
-# and 0.96 ns at ff_hot. The DAC lines get the deck's window from rdy to the next latch clock
-# (window_ns: 9.08, 7.88 and 7.19 ns) less the 4.6 ns that the DAC step and the preamplifier's
-# recovery need. ff_n40C_1v95 has no analog corner of its own. The deck at ff, 1.9 V and -40 C, run
+# rdy and a residue of either sign. The DAC lines get the deck's window from rdy to the next latch
+# clock less the 4.6 ns that the DAC step and the preamplifier's recovery need. The bitloop bench
+# reads these figures, rdy_cycle and first_rdy below, and prints its margin against them at the
+# analog corner nearest each Liberty corner (row core_sdc_margin), so a core that no longer meets
+# them fails. ff_n40C_1v95 has no analog corner of its own. The deck at ff, 1.9 V and -40 C, run
 # outside signoff, gave 1.14, 0.96 and a 7.70 ns window, so it takes ff_hot's figures.
 set core_figures {
     ss_n40C_1v60 {1.5 1.8 1.55 4.4}
@@ -55,7 +56,7 @@ if {[llength $corners] == 1} {
 # clk is the 5 MHz sampling clock.
 create_clock -name clk -period 200 -waveform {0 100} [get_ports clk]
 
-# rdy rises once a decision, at most every 9.5 ns (cycle_big_ns at ff_hot, 9.55 ns). Its falling
+# rdy rises once a decision, at most every 9.5 ns (the bitloop deck's shortest cycle). Its falling
 # edge stands for the load edge of dout and valid, the tenth rdy's fall. That fall comes early,
 # because the register drops conv on the tenth rdy and conv's fall resets the latch.
 set rdy_cycle 9.5
@@ -116,10 +117,11 @@ set_output_delay -clock rdy -min [expr {-$conv_after_rdy}] [get_ports conv]
 set_output_delay -clock rdy -max [expr {$rdy_cycle - $dac_time}] [get_ports {dacp[*] dacn[*]}]
 
 # Crossings between clk and rdy
-# rdy only moves in a conversion, and the first rdy comes at least 4.6 ns after conv rises
-# (first_ns, with the residue of either sign), so a change launched by clk has 4.5 ns to settle in
-# the rdy registers.
-set_max_delay -ignore_clock_latency -from [get_clocks clk] -to [get_clocks rdy] 4.5
+# rdy only moves in a conversion, and the first rdy comes at least first_rdy after conv rises
+# (the bitloop deck's first decision, with the residue of either sign), so a change launched by clk
+# has that long to settle in the rdy registers.
+set first_rdy 4.5
+set_max_delay -ignore_clock_latency -from [get_clocks clk] -to [get_clocks rdy] $first_rdy
 set_false_path -hold -from [get_clocks clk] -to [get_clocks rdy]
 
 # A conversion ends within 140 ns of the clk edge that starts it (the specification's limit), so
