@@ -26,9 +26,10 @@ def bench():
     env = corner_env()
     parameters = measure_parameters(env)
     offset = parameters.offset_at(COMMON_MODE)
+    later = parameters.later_offset_at(COMMON_MODE / 2)
 
-    # near-Nyquist sine at the converter's own full scale, less the offset and half an LSB
-    amplitude = parameters.alpha * parameters.vref - abs(offset) - LSB / 2
+    # near-Nyquist sine at the converter's own full scale, less the larger offset and half an LSB
+    amplitude = parameters.alpha * parameters.vref - max(abs(offset), abs(later)) - LSB / 2
     frequency = CYCLES / RECORD / PERIOD
 
     def driven(time):
@@ -42,7 +43,7 @@ def bench():
     sndr = sndr_db(codes, CYCLES)
 
     # static transfer from a slow ramp past both ends, without noise
-    reach = parameters.alpha * parameters.vref + abs(offset) + RAMP_MARGIN
+    reach = parameters.alpha * parameters.vref + max(abs(offset), abs(later)) + RAMP_MARGIN
     ramp = np.linspace(-reach, reach, RAMP_SAMPLES)
     static = Converter(parameters, noise=False)
     ramp_codes = static.convert(COMMON_MODE + ramp / 2, COMMON_MODE - ramp / 2)
@@ -68,6 +69,11 @@ def bench():
         "offset_lsb": offset / LSB,
         "offset_cm400_mv": offset * 1e3,
         "offset_cm000_mv": parameters.offset_at(0.0) * 1e3,
+        "offset_later_cm200_mv": later * 1e3,
+        "offset_later_cm000_mv": parameters.later_offset_at(0.0) * 1e3,
+        "decision_shift_lsb": (offset - later) / LSB,
+        "aperture_ns": parameters.aperture * 1e9,
+        "held_gain_pct": parameters.held_gain * 100,
         "alpha": parameters.alpha,
         "alpha_p": parameters.alpha_p,
         "alpha_n": parameters.alpha_n,

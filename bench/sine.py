@@ -98,6 +98,10 @@ def bench():
     model = Converter(measure_parameters(env), noise=False)
     model_codes = model.convert(*model.sample(lambda when: COMMON_MODE + driven(when) / 2,
                                               lambda when: COMMON_MODE - driven(when) / 2, sample_times))
+    with open(env["dir"] / "model_codes.csv", "w") as handle:
+        handle.write("sample_time_ns,code,model_code\n")
+        for when, code, modelled in zip(sample_times, values, model_codes):
+            handle.write(f"{when * 1e9:.3f},{code},{modelled}\n")
     model_result = sine_fit_record(model_codes, CYCLES)
     difference = math.sqrt(np.mean((model_codes - values) ** 2))
 

@@ -23,6 +23,19 @@ AC_FREQUENCY = 1e6
 
 # Common modes as the offset deck names its figures, in mV
 OFFSET_TAGS = ("400", "200", "100", "050", "000")
+
+# The offset deck, read at the second decision instead of the first. The first decision's latch
+# clock comes through conv's delay and every later one through rdy's, and their offsets differ (by
+# 0.8 LSB at tt on the drawn core), so the model takes both. conv stays high long enough for a
+# second decision at ss_cold, and no stop cuts the run at the first.
+LATER_DECISION_EDITS = (
+    ("stop when v(rdy) > $&stoplevel\n", ""),
+    ("Vconv conv 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 20n 40n)", "Vconv conv 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 30n 60n)"),
+    ("    let firstedge = vecmin(rest)\n",
+     "    let rest = rest + (rest le vecmin(rest))\n    let firstedge = vecmin(rest)\n"),
+    ("    if edges < 0.5\n", "    if edges < 1.5\n"),
+)
+
 NOISE_COMMON_MODES = (0.4, 0.0)
 RON_LEVELS = (0.0, 0.4, 0.8)
 
@@ -45,6 +58,14 @@ def block_workers():
     return int(text)
 
 
+# The sampler's amplitude loss is read on a full-scale sine at the sine bench's frequency, with its
+# crest at this instant of the sampler deck, just after smp falls.
+HELD_SINE_FREQUENCY = 13 / 32 / 200e-9
+HELD_SINE_CREST = 200.05e-9
+
+# Gauss-Laguerre nodes for first-order tracking, exact for a source polynomial of degree 15
+TRACKING_NODES = 8
+
 # Droop time between decisions, the specification's 140 ns conversion over ten
 # decisions. The bit loop is faster at every corner, so this bounds the droop.
 DECISION_PERIOD = 14e-9
@@ -64,12 +85,15 @@ class Parameters:
     total_n: float
     offset_common_modes: list
     offsets: list
+    later_offsets: list
     noise_common_modes: list
     noise_sigmas: list
     settle_fraction: float
     ron_levels: list
     ron: list
     leak: float
+    aperture: float
+    held_gain: float
 
     @property
     def alpha_p(self):
@@ -84,7 +108,12 @@ class Parameters:
         return min(self.alpha_p, self.alpha_n)
 
     def offset_at(self, common_mode):
+        """Offset of the first decision, whose latch clock follows conv."""
         return float(np.interp(common_mode, *_ascending(self.offset_common_modes, self.offsets)))
+
+    def later_offset_at(self, common_mode):
+        """Offset of the second and later decisions, whose latch clock follows rdy."""
+        return float(np.interp(common_mode, *_ascending(self.offset_common_modes, self.later_offsets)))
 
     def noise_at(self, common_mode):
         return float(np.interp(common_mode, *_ascending(self.noise_common_modes, self.noise_sigmas)))
@@ -118,7 +147,7 @@ class Parameters:
         return parameters
 
     def check(self):
-        if len(self.offsets) != len(self.offset_common_modes):
+        if not len(self.offsets) == len(self.later_offsets) == len(self.offset_common_modes):
             raise RecordError("parameters: offsets and their common modes differ in length")
         if len(self.noise_sigmas) != len(self.noise_common_modes):
             raise RecordError("parameters: noise sigmas and their common modes differ in length")
@@ -130,6 +159,10 @@ class Parameters:
                 raise RecordError(f"parameters: the top plate of side {side} is smaller than its array")
         if self.vref <= 0 or self.temperature <= 0 or min(self.ron) < 0 or min(self.noise_sigmas) < 0:
             raise RecordError("parameters: vref, temperature, on resistance or noise out of range")
+        if abs(self.aperture) > 5e-9:
+            raise RecordError(f"parameters: aperture of {self.aperture * 1e9:.3f} ns is implausible")
+        if abs(self.held_gain) > 0.01:
+            raise RecordError(f"parameters: held gain of {self.held_gain:.3%} is implausible")
 
 
 def _is_number(entry):
@@ -166,22 +199,34 @@ class Converter:
         self.noise = noise
         self.random = np.random.default_rng(seed)
         self.offset_curve = _ascending(parameters.offset_common_modes, parameters.offsets)
+        self.later_offset_curve = _ascending(parameters.offset_common_modes, parameters.later_offsets)
         self.noise_curve = _ascending(parameters.noise_common_modes, parameters.noise_sigmas)
         self.ron_curve = _ascending(parameters.ron_levels, parameters.ron)
 
     def tau(self, level, total):
         return (SOURCE_RESISTANCE + np.interp(level, *self.ron_curve)) * total
 
-    def sample(self, source_p, source_n, times):
-        """Top plates at the sampling instants, from each side's source as a function of time.
+    def track(self, source, times, total):
+        """First-order tracking up to the instant the switch opens, an aperture after times.
 
-        First-order tracking holds the source as it was one time constant earlier, and the
+        The top plate is the source weighted by exp(-u/tau) over the time u before that instant,
+        which a ramp sees as a delay of tau and a sine also as a small loss of amplitude. The
         time constant follows the switch's on resistance at the input's level.
         """
+        opens = times + self.parameters.aperture
+        tau = self.tau(source(opens), total)
+        nodes, weights = np.polynomial.laguerre.laggauss(TRACKING_NODES)
+        return sum(weight * source(opens - tau * node) for node, weight in zip(nodes, weights))
+
+    def sample(self, source_p, source_n, times):
+        """Top plates at the sampling instants (smp falling), from each side's source as a function of time."""
         parameters = self.parameters
         times = np.asarray(times, float)
-        top_p = source_p(times - self.tau(source_p(times), parameters.total_p))
-        top_n = source_n(times - self.tau(source_n(times), parameters.total_n))
+        top_p = self.track(source_p, times, parameters.total_p)
+        top_n = self.track(source_n, times, parameters.total_n)
+        middle = (top_p + top_n) / 2
+        top_p = middle + (top_p - middle) * (1 + parameters.held_gain)
+        top_n = middle + (top_n - middle) * (1 + parameters.held_gain)
         if self.noise:
             kelvin = parameters.temperature
             top_p = top_p + self.random.normal(0, math.sqrt(BOLTZMANN * kelvin / parameters.total_p),
@@ -206,11 +251,12 @@ class Converter:
             top_p += conductance * (held_p - top_p) * DECISION_PERIOD / parameters.total_p
             top_n += conductance * (held_n - top_n) * DECISION_PERIOD / parameters.total_n
 
-            # decision against the offset at its own common mode
+            # decision against the offset at its own common mode, the first decision's own or the later one
             seen_p = top_p + lag_p
             seen_n = top_n + lag_n
             common = (seen_p + seen_n) / 2
-            threshold = np.interp(common, *self.offset_curve)
+            curve = self.offset_curve if bit == BITS - 1 else self.later_offset_curve
+            threshold = np.interp(common, *curve)
             if self.noise:
                 threshold = threshold + self.random.standard_normal(common.shape) * np.interp(
                     common, *self.noise_curve)
@@ -354,9 +400,21 @@ def top_plate_capacitances(env):
     return found
 
 
-def comparator_offsets(env):
-    """Input-referred offset at each decision's common mode, by the offset bench's bisection."""
-    deck = write_block_deck(env, "model_offset", [deck_body("offset.sp")])
+def comparator_offsets(env, later=False):
+    """Input-referred offset at each decision's common mode, by the offset bench's bisection.
+
+    later=True reads the second decision of each run, which stands for every decision after the first.
+    """
+    body = deck_body("offset.sp")
+    name = "model_offset"
+    if later:
+        name = "model_offset_later"
+        for old, new in LATER_DECISION_EDITS:
+            if body.count(old) != 1:
+                raise RecordError(f"bench/offset.sp: {old.strip()!r} is not there once, so the "
+                                  "later decisions' offset can't be read")
+            body = body.replace(old, new)
+    deck = write_block_deck(env, name, [body])
     return read_offsets(run_deck(deck).read_text(errors="replace"), deck.name)
 
 
@@ -386,23 +444,79 @@ def settle_fraction(env):
 
 
 def sampler_switch(env):
-    """On resistance at 0, 0.4 and 0.8 V and the larger off leakage, by the sampler deck's method.
+    """On resistance at 0, 0.4 and 0.8 V, the larger off leakage and the held delay.
 
-    Only the first tracking phase is run, so the leakage is read there rather than at the end of
-    the deck's long run. The switches it is read on are held off from the start.
+    The first two follow the sampler deck's method over its first tracking phase only, so the
+    leakage is read there rather than at the end of the deck's long run. The switches it is read on
+    are held off from the start.
+
+    The held delay is the time from smp's fall to the instant of the source that the top plates
+    hold, taken from two arrays whose inputs ramp through 0.4 V in opposite directions as smp
+    falls. A common pedestal cancels in their difference, and so does any part of the switch's
+    delay that follows the input's level. Their smp falls as the logic drives it in the top-level
+    benches, over the bridges' ramp at this corner, because the deck's slower edge moves the
+    held instant by about 0.1 ns.
+
+    A third pair samples a full-scale sine at its crest. What it holds, against first-order
+    tracking, is the sampler's amplitude loss (about 0.05% at ss_cold, a quarter LSB at the crests).
     """
-    lines = deck_sections("sampler.sp", ["supplies and reference", "sampling clock",
-                                         "on resistance at 0", "off leakage, both"])
-    lines += [".options method=gear", ".control", "tran 0.2n 200n"]
+    timing = ROOT / "build/logic/timing" / f"{env['corner']}.spice"
+    if not timing.is_file():
+        raise RecordError(f"{timing.relative_to(ROOT)} is missing: run make first")
+    lines = [f".include {timing}"]
+    lines += deck_sections("sampler.sp", ["supplies and reference", "sampling clock",
+                                          "on resistance at 0", "off leakage, both"])
+    lines += [
+        "* opposite ramps through 0.4 V, 6 mV/ns, onto the arrays",
+        "Vsmpramp smpramp 0 pulse(0 {vdd} 100n {ramp_logic} {ramp_logic} 99.9n 200n)",
+        "Vrampp rampp 0 pwl(0 0.1 150n 0.1 250n 0.7)",
+        "Vrampn rampn 0 pwl(0 0.7 150n 0.7 250n 0.1)",
+        f"Rrampp rampp rampinp {SOURCE_RESISTANCE:g}",
+        f"Rrampn rampn rampinn {SOURCE_RESISTANCE:g}",
+        "Xrampp rampinp ramptopp smpramp vdd 0 sampler",
+        "Xrampn rampinn ramptopn smpramp vdd 0 sampler",
+        "Xrampdp ramptopp 0 0 0 0 0 0 0 0 0 vref 0 cdac",
+        "Xrampdn ramptopn 0 0 0 0 0 0 0 0 0 vref 0 cdac",
+        "",
+        "* full-scale sine with its crest as smp falls, onto the arrays",
+        f"Vcrestp crestp 0 sin(0.4 0.4 {HELD_SINE_FREQUENCY:.9g} 0 0 {crest_phase_deg():.6f})",
+        f"Vcrestn crestn 0 sin(0.4 -0.4 {HELD_SINE_FREQUENCY:.9g} 0 0 {crest_phase_deg():.6f})",
+        f"Rcrestp crestp crestinp {SOURCE_RESISTANCE:g}",
+        f"Rcrestn crestn crestinn {SOURCE_RESISTANCE:g}",
+        "Xcrestp crestinp cresttopp smpramp vdd 0 sampler",
+        "Xcrestn crestinn cresttopn smpramp vdd 0 sampler",
+        "Xcrestdp cresttopp 0 0 0 0 0 0 0 0 0 vref 0 cdac",
+        "Xcrestdn cresttopn 0 0 0 0 0 0 0 0 0 vref 0 cdac",
+        "",
+    ]
+    lines += [".options method=gear", ".control", "tran 0.2n 215n"]
     lines += deck_sections("sampler.sp", ["on resistance at the end"])
     lines += [
         "meas tran leak_high find i(vl8out) at=195n > /dev/null",
         "meas tran leak_low find i(vl0out) at=195n > /dev/null",
+        "let half = v(vdd)[0]/2",
+        "meas tran opens when v(smpramp)=$&half fall=1 > /dev/null",
+        "let before = opens - 1n",
+        "let after = opens + 1n",
+        "let held = opens + 10n",
+        "let source = v(rampp) - v(rampn)",
+        "let top = v(ramptopp) - v(ramptopn)",
+        "meas tran source_before find source at=$&before > /dev/null",
+        "meas tran source_after find source at=$&after > /dev/null",
+        "meas tran source_now find source at=$&opens > /dev/null",
+        "meas tran top_held find top at=$&held > /dev/null",
+        "let slope = (source_after - source_before)/2n",
+        "let delay = (top_held - source_now)/slope",
+        "let crest = v(cresttopp) - v(cresttopn)",
+        "meas tran crest_held find crest at=$&held > /dev/null",
         'echo "ron_lo_ohm = $&ron0"',
         'echo "ron_ohm = $&ron4"',
         'echo "ron_hi_ohm = $&ron8"',
         'echo "leak_high_a = $&leak_high"',
         'echo "leak_low_a = $&leak_low"',
+        'echo "held_delay_s = $&delay"',
+        'echo "opens_s = $&opens"',
+        'echo "crest_held_v = $&crest_held"',
         ".endc",
         ".end",
     ]
@@ -410,7 +524,23 @@ def sampler_switch(env):
     text = run_deck(deck).read_text(errors="replace")
     ron = [figure(text, name, deck.name) for name in ("ron_lo_ohm", "ron_ohm", "ron_hi_ohm")]
     leak = max(abs(figure(text, name, deck.name)) for name in ("leak_high_a", "leak_low_a"))
-    return ron, leak
+    crest = {name: figure(text, name, deck.name) for name in ("opens_s", "crest_held_v")}
+    return ron, leak, figure(text, "held_delay_s", deck.name), crest
+
+
+def crest_phase_deg():
+    return (90 - 360 * HELD_SINE_FREQUENCY * HELD_SINE_CREST) % 360
+
+
+def held_gain(parameters, opens, held):
+    """Amplitude loss of the sampler: what the crest pair held against the model's own tracking."""
+    phase = math.radians(crest_phase_deg())
+
+    def source(sign):
+        return lambda time: 0.4 + sign * 0.4 * np.sin(2 * math.pi * HELD_SINE_FREQUENCY * time + phase)
+
+    top_p, top_n = Converter(parameters, noise=False).sample(source(1), source(-1), np.array([opens]))
+    return held / float(top_p[0] - top_n[0]) - 1
 
 
 def measure_parameters(env):
@@ -421,28 +551,41 @@ def measure_parameters(env):
     # slowest ones start first, and an error in any of them stops the bench.
     with ThreadPoolExecutor(max_workers=block_workers()) as pool:
         offset_run = pool.submit(comparator_offsets, env)
+        later_run = pool.submit(comparator_offsets, env, later=True)
         noise_runs = [pool.submit(noise.comparator_noise, env, level) for level in NOISE_COMMON_MODES]
         capacitance_run = pool.submit(top_plate_capacitances, env)
         switch_run = pool.submit(sampler_switch, env)
         settle_run = pool.submit(settle_fraction, env)
+        later_common_modes, later_offsets = later_run.result()
         common_modes, offsets = offset_run.result()
         comparator = [run.result() for run in noise_runs]
         capacitances = capacitance_run.result()
-        ron, leak = switch_run.result()
+        ron, leak, held_delay, crest = switch_run.result()
         settled = settle_run.result()
+    if later_common_modes != common_modes:
+        raise RecordError("the two offset runs have different common modes")
+
+    # The held delay less the tracking lag at 0.4 V is the aperture. The ramp deck's top plates lack
+    # the core and the wiring, about 0.1% of the array, which is a few ps of lag.
+    lag = (SOURCE_RESISTANCE + float(np.interp(0.4, RON_LEVELS, ron))) * (
+        capacitances["total_p"] + capacitances["total_n"]) / 2
     parameters = Parameters(
         vref=reference_voltage(),
         temperature=env["temp"] + 273.15,
         offset_common_modes=common_modes,
         offsets=offsets,
+        later_offsets=later_offsets,
         noise_common_modes=list(NOISE_COMMON_MODES),
         noise_sigmas=[math.sqrt(case["preamp"] + case["latch"]) for case in comparator],
         settle_fraction=settled,
         ron_levels=list(RON_LEVELS),
         ron=ron,
         leak=leak,
+        aperture=held_delay + lag,
+        held_gain=0.0,
         **capacitances,
     )
+    parameters.held_gain = held_gain(parameters, crest["opens_s"], crest["crest_held_v"])
     parameters.check()
     write_parameters(parameters, env["dir"] / "parameters.json")
     return parameters

@@ -8,21 +8,23 @@ import pytest
 
 from dormsar.measure import RecordError, histogram_dnl, sine_fit_record
 from dormsar.runner import check_stopped_log
-from dormsar.model import (LSB, Converter, Parameters, read_offsets,
-                           read_parameters, write_parameters)
+from dormsar.model import (HELD_SINE_CREST, HELD_SINE_FREQUENCY, LATER_DECISION_EDITS, LSB, Converter,
+                           Parameters, crest_phase_deg, held_gain, read_offsets, read_parameters,
+                           write_parameters)
 CASES = Path(__file__).parent / "cases"
 UNIT = 34.4e-15
 
 
 def ideal(**changes):
-    """Equal units, alpha of 1, no offset, noise, settling error, on resistance or leakage."""
+    """Equal units, alpha of 1, no offset, noise, settling error, on resistance, leakage or aperture."""
     weights = [UNIT * 2 ** bit for bit in range(9)]
     parameters = Parameters(
         vref=0.8, temperature=300.0, weights_p=list(weights), weights_n=list(weights),
         dummy_p=UNIT, dummy_n=UNIT, total_p=512 * UNIT, total_n=512 * UNIT,
-        offset_common_modes=[0.4, 0.0], offsets=[0.0, 0.0],
+        offset_common_modes=[0.4, 0.0], offsets=[0.0, 0.0], later_offsets=[0.0, 0.0],
         noise_common_modes=[0.4, 0.0], noise_sigmas=[0.0, 0.0],
-        settle_fraction=0.0, ron_levels=[0.0, 0.4, 0.8], ron=[0.0, 0.0, 0.0], leak=0.0)
+        settle_fraction=0.0, ron_levels=[0.0, 0.4, 0.8], ron=[0.0, 0.0, 0.0], leak=0.0,
+        aperture=0.0, held_gain=0.0)
     return replace(parameters, **changes)
 
 
@@ -77,16 +79,39 @@ def test_bit7_one_unit_short_misses_codes():
 def test_positive_offset_moves_codes_down():
     shift = 3 * LSB
     differential, plain = ramp_codes(ideal())
-    _, shifted = ramp_codes(ideal(offsets=[shift, shift]))
+    _, shifted = ramp_codes(ideal(offsets=[shift, shift], later_offsets=[shift, shift]))
     inside = np.abs(differential) < 500 * LSB
     assert np.array_equal(shifted[inside], plain[inside] - 3)
 
 
 def test_offset_follows_each_decisions_common_mode():
-    _, flat = ramp_codes(ideal(offsets=[LSB, LSB]))
-    _, falling = ramp_codes(ideal(offsets=[0.0, LSB]))
+    _, flat = ramp_codes(ideal(offsets=[LSB, LSB], later_offsets=[LSB, LSB]))
+    _, falling = ramp_codes(ideal(offsets=[0.0, LSB], later_offsets=[0.0, LSB]))
     assert np.max(np.abs(histogram_dnl(flat)[0])) < 0.01
     assert np.max(np.abs(histogram_dnl(falling)[0])) > 0.3
+
+
+def test_first_decision_offset_sets_the_middle_codes_alone():
+    # the first decision flips 0.3 LSB above the later ones, so code 511 takes 0.3 LSB of 512
+    _, codes = ramp_codes(ideal(offsets=[0.3 * LSB, 0.3 * LSB]))
+    dnl, missing = histogram_dnl(codes)
+    assert missing == 0
+    assert dnl[510] == pytest.approx(0.3, abs=0.02)
+    assert dnl[511] == pytest.approx(-0.3, abs=0.02)
+    others = np.delete(dnl, [510, 511])
+    assert np.max(np.abs(others)) < 0.02
+
+
+def test_later_decision_offset_moves_every_other_transition():
+    _, plain = ramp_codes(ideal())
+    differential, shifted = ramp_codes(ideal(later_offsets=[-0.5 * LSB, -0.5 * LSB]))
+    dnl, _ = histogram_dnl(shifted)
+    # code 511 now starts 0.5 LSB lower and still ends where the first decision flips
+    assert dnl[510] == pytest.approx(0.5, abs=0.02)
+    assert dnl[511] == pytest.approx(-0.5, abs=0.02)
+    # below the middle the later decisions alone move the codes up
+    lower = (differential < -2 * LSB) & (differential > -500 * LSB)
+    assert np.mean(shifted[lower] - plain[lower]) == pytest.approx(0.5, abs=0.02)
 
 
 def test_msb_settling_error_moves_its_transitions():
@@ -133,6 +158,64 @@ def test_tracking_delay_follows_on_resistance():
     assert top_p[0] == pytest.approx(0.8 - 1e6 * 250 * 512 * UNIT, rel=1e-6)
 
 
+def test_aperture_moves_the_sampling_instant():
+    parameters = ideal(ron=[50.0, 100.0, 150.0], aperture=0.3e-9)
+    converter = Converter(parameters, noise=False)
+    top_p, _ = converter.sample(lambda time: 0.8 + 0 * time + 1e6 * (time - 1e-6),
+                                lambda time: 0 * time, np.array([1e-6]))
+    assert top_p[0] == pytest.approx(0.8 + 1e6 * (0.3e-9 - 250 * 512 * UNIT), rel=1e-6)
+
+
+def test_tracking_of_a_sine_is_first_order():
+    # 100 ohm with 512 units is 1.76 ns; at 20 MHz the top plate loses 1/sqrt(1 + (w tau)^2)
+    # of the amplitude and lags by atan(w tau)/w
+    parameters = ideal(ron=[0.0, 0.0, 0.0])
+    tau = 100 * 512 * UNIT
+    omega = 2 * math.pi * 20e6
+    times = np.linspace(1e-6, 1.05e-6, 4001)
+    top_p, _ = Converter(parameters, noise=False).sample(
+        lambda time: 0.4 + 0.3 * np.sin(omega * time), lambda time: 0 * time + 0.4, times)
+    fitted = np.linalg.lstsq(np.column_stack([np.sin(omega * times), np.cos(omega * times),
+                                              np.ones_like(times)]), top_p, rcond=None)[0]
+    assert math.hypot(fitted[0], fitted[1]) == pytest.approx(0.3 / math.sqrt(1 + (omega * tau) ** 2),
+                                                             rel=1e-4)
+    assert math.atan2(-fitted[1], fitted[0]) == pytest.approx(math.atan(omega * tau), rel=1e-3)
+
+
+def test_held_gain_scales_the_difference_alone():
+    converter = Converter(ideal(held_gain=0.002), noise=False)
+    top_p, top_n = converter.sample(lambda time: 0 * time + 0.6, lambda time: 0 * time + 0.2, np.zeros(1))
+    assert top_p[0] - top_n[0] == pytest.approx(0.4 * 1.002, rel=1e-9)
+    assert (top_p[0] + top_n[0]) / 2 == pytest.approx(0.4, rel=1e-9)
+
+
+def test_held_gain_is_read_against_the_models_tracking():
+    parameters = ideal(ron=[80.0, 100.0, 120.0], aperture=0.2e-9)
+    opens = 200.06e-9
+    phase = math.radians(crest_phase_deg())
+
+    def source(sign):
+        return lambda time: 0.4 + sign * 0.4 * np.sin(2 * math.pi * HELD_SINE_FREQUENCY * time + phase)
+
+    top_p, top_n = Converter(parameters, noise=False).sample(source(1), source(-1), np.array([opens]))
+    tracked = float(top_p[0] - top_n[0])
+    # the crest is near 0.8 V, less a little of first-order tracking
+    assert 0.79 < tracked < 0.8
+    assert held_gain(parameters, opens, tracked * 0.9995) == pytest.approx(-0.0005, abs=1e-9)
+    assert held_gain(parameters, opens, tracked * 1.001) == pytest.approx(0.001, abs=1e-9)
+
+
+def test_crest_falls_at_its_instant():
+    phase = math.radians(crest_phase_deg())
+    assert math.sin(2 * math.pi * HELD_SINE_FREQUENCY * HELD_SINE_CREST + phase) == pytest.approx(1, abs=1e-12)
+
+
+def test_later_decision_edits_find_the_offset_deck():
+    text = (Path(__file__).parent.parent / "bench/offset.sp").read_text()
+    for old, _ in LATER_DECISION_EDITS:
+        assert text.count(old) == 1
+
+
 # parameters and block-run output
 def test_parameters_round_trip(tmp_path):
     parameters = read_parameters(CASES / "model_parameters.json")
@@ -159,6 +242,9 @@ def test_truncated_parameters_file_fails(tmp_path):
     ({"leak": "1e-12"}, "leak is not a number"),
     ({"total_p": 1e-12}, "smaller than its array"),
     ({"offsets": [0.001]}, "differ in length"),
+    ({"later_offsets": [0.001, 0.001]}, "differ in length"),
+    ({"aperture": 2e-8}, "aperture of 20.000 ns"),
+    ({"held_gain": -0.05}, "held gain of -5.000%"),
 ])
 def test_garbled_parameters_fail(tmp_path, change, message):
     data = json.loads((CASES / "model_parameters.json").read_text())
