@@ -11,7 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dormsar.measure import RecordError  # noqa: E402
+from dormsar.model import comparator_offsets  # noqa: E402
 from dormsar.runner import corner_env, run_deck  # noqa: E402
+from dormsar.waves import falling_edges, read_table, rising_edges  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 LSB = 1.6 / 1024
@@ -19,6 +21,9 @@ COMMON_MODES = (0.4, 0.0)
 RESIDUE = 78e-6
 FREQUENCY_START = 1e3
 FREQUENCY_STOP = 1e11
+
+# A fall of the outputs' common mode by this share of the metastable level ends integration too
+PEAK_DROP = 0.02
 
 
 # nets of the extracted core that the decks drive or probe, as its labels name them
@@ -186,14 +191,16 @@ wrdata {tag}_spectrum.txt onoise_spectrum inoise_spectrum
 """
 
 
-def window_deck(vdd, common_mode, meta):
-    # Integration ends when the outputs' common mode reaches the metastable
-    # level, where the cross-coupled pair takes over.
+def window_deck(vdd, common_mode, offset, tag):
+    # The input sits a residue above the comparator's own offset, so the latch decides from near
+    # balance, as it does when noise matters.
+    high = common_mode + offset / 2 + RESIDUE
+    low = common_mode - offset / 2 - RESIDUE
     return bias(vdd) + f"""
 Ven en 0 {vdd}
 Vconv conv 0 pulse(0 {vdd} 2n 0.5n 0.5n 100n 200n)
-Vip ips 0 {common_mode + RESIDUE}
-Vin ins 0 {common_mode - RESIDUE}
+Vip ips 0 {high:.9g}
+Vin ins 0 {low:.9g}
 Rip ips inp 100
 Rin ins inn 100
 Ctopp inp 0 17p
@@ -201,16 +208,62 @@ Ctopn inn 0 17p
 Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(xcore.clkl) v(xcore.xlatch_xp) v(xcore.xlatch_xn)
 tran 5p 20n
-let outcm = (v(xcore.xlatch_xp) + v(xcore.xlatch_xn))/2
-meas tran clock_rise when v(xcore.clkl)={vdd / 2} rise=1
-meas tran integration_end when outcm={meta} rise=1
-let window = integration_end - clock_rise
-echo "window = $&window"
+let clock = v(xcore.clkl)
+let xp = v(xcore.xlatch_xp)
+let xn = v(xcore.xlatch_xn)
+wrdata {tag}.txt clock xp xn
 .endc
 .end
 """
+
+
+def integration_window(time, clock, xp, xn, meta):
+    """Integration time of the latch's first decision, from clkl rising.
+
+    Integration ends when the outputs' common mode reaches the metastable level, where the
+    cross-coupled pair takes over. Under mismatch the common mode can turn back just short of
+    that level as one side regenerates, and reach it only later, so the first turn counts as
+    well. Only the first decision, up to clkl's first fall, is searched.
+    """
+    time, clock, xp, xn = (np.asarray(column, float) for column in (time, clock, xp, xn))
+    if time.size < 10 or not time.size == clock.size == xp.size == xn.size:
+        raise RecordError("latch waveforms too short or of unequal length")
+    if not meta > 0:
+        raise RecordError(f"metastable level of {meta:g} V")
+    half = (np.max(clock) + np.min(clock)) / 2
+    rises = rising_edges(time, clock, half)
+    if rises.size == 0:
+        raise RecordError("clkl never rises")
+    start = rises[0]
+    falls = falling_edges(time, clock, half)
+    falls = falls[falls > start]
+    if falls.size == 0:
+        raise RecordError("the first decision does not end within the run")
+    inside = (time >= start) & (time <= falls[0])
+    when = time[inside]
+    common = (xp[inside] + xn[inside]) / 2
+
+    # the kick of clkl's own edge is left behind first
+    risen = np.nonzero(common > meta / 2)[0]
+    if risen.size == 0:
+        raise RecordError("the outputs' common mode never rises in the first decision")
+    when, common = when[risen[0]:], common[risen[0]:]
+    ends = []
+    crossing = rising_edges(when, common, meta)
+    if crossing.size:
+        ends.append(crossing[0])
+    highest = np.maximum.accumulate(common)
+    dropped = np.nonzero(common < highest - PEAK_DROP * meta)[0]
+    if dropped.size:
+        ends.append(when[np.argmax(common[:dropped[0]])])
+    if not ends:
+        raise RecordError("the outputs' common mode neither reaches the metastable level nor turns back "
+                          "in the first decision")
+    return min(ends) - start
 
 
 def cdac_deck(vdd):
@@ -248,7 +301,7 @@ def resistor_share(text, deck):
     return resistors / totals["onoise_total"] ** 2
 
 
-def comparator_noise(env, common_mode):
+def comparator_noise(env, common_mode, offset):
     vdd = env["vdd"]
     directory = env["dir"]
     tag = f"cm{int(round(common_mode * 1000)):03d}"
@@ -287,8 +340,15 @@ def comparator_noise(env, common_mode):
 
     # integration window
     deck = f"window_{tag}"
-    text = run_noise_deck(env, deck, window_deck(vdd, common_mode, meta))
-    window = value(text, "window", deck)
+    run_noise_deck(env, deck, window_deck(vdd, common_mode, offset, deck))
+    table = read_table(os.path.join(directory, deck + ".txt"))
+    missing = [name for name in ("time", "clock", "xp", "xn") if name not in table]
+    if missing:
+        raise RecordError(f"{deck}: no column {', '.join(missing)}")
+    try:
+        window = integration_window(table["time"], table["clock"], table["xp"], table["xn"], meta)
+    except RecordError as error:
+        raise RecordError(f"{deck}: {error}") from None
     if not 10e-12 < window < 5e-9:
         raise RecordError(f"{deck}: integration window of {window * 1e9:.3f} ns is implausible")
 
@@ -319,7 +379,12 @@ def main():
     require_extracted_core(env["netlist"])
     kelvin = env["temp"] + 273.15
 
-    cases = [comparator_noise(env, common_mode) for common_mode in COMMON_MODES]
+    # offset first, for the window's balance
+    offset_modes, offsets = comparator_offsets(env)
+    order = np.argsort(offset_modes)
+    cases = [comparator_noise(env, common_mode, float(np.interp(common_mode, np.array(offset_modes)[order],
+                                                                np.array(offsets)[order])))
+             for common_mode in COMMON_MODES]
     worst = max(cases, key=lambda case: case["preamp"] + case["latch"])
 
     capacitance = sampling_capacitance(env)

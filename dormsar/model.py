@@ -552,7 +552,14 @@ def measure_parameters(env):
     with ThreadPoolExecutor(max_workers=block_workers()) as pool:
         offset_run = pool.submit(comparator_offsets, env)
         later_run = pool.submit(comparator_offsets, env, later=True)
-        noise_runs = [pool.submit(noise.comparator_noise, env, level) for level in NOISE_COMMON_MODES]
+
+        # The noise runs wait for the first decision's offset, which their window deck takes
+        # as its balance. It is queued first, so even one worker can't deadlock on it.
+        def comparator_noise(level):
+            modes, values = offset_run.result()
+            return noise.comparator_noise(env, level, float(np.interp(level, *_ascending(modes, values))))
+
+        noise_runs = [pool.submit(comparator_noise, level) for level in NOISE_COMMON_MODES]
         capacitance_run = pool.submit(top_plate_capacitances, env)
         switch_run = pool.submit(sampler_switch, env)
         settle_run = pool.submit(settle_fraction, env)
