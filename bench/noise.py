@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dormsar.measure import RecordError  # noqa: E402
-from dormsar.model import comparator_offsets  # noqa: E402
+from dormsar.model import comparator_offsets, deck_sections  # noqa: E402
 from dormsar.runner import corner_env, run_deck  # noqa: E402
 from dormsar.waves import falling_edges, read_table, rising_edges  # noqa: E402
 
@@ -21,6 +21,10 @@ COMMON_MODES = (0.4, 0.0)
 RESIDUE = 78e-6
 FREQUENCY_START = 1e3
 FREQUENCY_STOP = 1e11
+
+# sections of the offset deck that hold its circuit, in the deck's order
+OFFSET_CIRCUIT = ("supplies", "enable held high", "bias lines", "top plates at the common mode",
+                  "conversion flop stand-in", "core loaded by the register")
 
 # A fall of the outputs' common mode by this share of the metastable level ends integration too
 PEAK_DROP = 0.02
@@ -191,26 +195,21 @@ wrdata {tag}_spectrum.txt onoise_spectrum inoise_spectrum
 """
 
 
-def window_deck(vdd, common_mode, offset, tag):
-    # The input sits a residue above the comparator's own offset, so the latch decides from near
-    # balance, as it does when noise matters.
-    high = common_mode + offset / 2 + RESIDUE
-    low = common_mode - offset / 2 - RESIDUE
-    return bias(vdd) + f"""
-Ven en 0 {vdd}
-Vconv conv 0 pulse(0 {vdd} 2n 0.5n 0.5n 100n 200n)
-Vip ips 0 {high:.9g}
-Vin ins 0 {low:.9g}
-Rip ips inp 100
-Rin ins inn 100
-Ctopp inp 0 17p
-Ctopn inn 0 17p
-Xcore inp inn conv en vbp vbn cmp rdy vdd 0 core
+def window_deck(common_mode, offset, tag):
+    # The offset deck's own circuit, in its own order: a mismatch draw is dealt to the devices in
+    # the order a deck lists them, so only there is the offset it measured this core's. The input
+    # sits a residue above that offset, and the latch decides from near balance, as it does when
+    # noise matters.
+    lines = deck_sections("offset.sp", OFFSET_CIRCUIT)
+    return "\n".join(lines) + f"""
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xcore.clkl) v(xcore.xlatch_xp) v(xcore.xlatch_xn)
+alter vcm dc = {common_mode:.9g}
+alter vdp dc = {offset / 2 + RESIDUE:.9g}
+alter vdn dc = {offset / 2 + RESIDUE:.9g}
 tran 5p 20n
 let clock = v(xcore.clkl)
 let xp = v(xcore.xlatch_xp)
@@ -340,7 +339,7 @@ def comparator_noise(env, common_mode, offset):
 
     # integration window
     deck = f"window_{tag}"
-    run_noise_deck(env, deck, window_deck(vdd, common_mode, offset, deck))
+    run_noise_deck(env, deck, window_deck(common_mode, offset, deck))
     table = read_table(os.path.join(directory, deck + ".txt"))
     missing = [name for name in ("time", "clock", "xp", "xn") if name not in table]
     if missing:
