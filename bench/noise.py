@@ -224,9 +224,9 @@ def integration_window(time, clock, xp, xn, meta):
     """Integration time of the latch's first decision, from clkl rising.
 
     Integration ends when the outputs' common mode reaches the metastable level, where the
-    cross-coupled pair takes over. Under mismatch the common mode can turn back just short of
-    that level as one side regenerates, and reach it only later, so the first turn counts as
-    well. Only the first decision, up to clkl's first fall, is searched.
+    cross-coupled pair takes over. It mostly turns back a little short of that level as one side
+    regenerates, and reaches it only once the winning side nears vdd, so the first turn ends
+    integration as well. Only the first decision, up to clkl's first fall, is searched.
     """
     time, clock, xp, xn = (np.asarray(column, float) for column in (time, clock, xp, xn))
     if time.size < 10 or not time.size == clock.size == xp.size == xn.size:
