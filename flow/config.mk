@@ -11,7 +11,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # The flow would read clk's 200 ns period as 200 ps for abc, so abc gets rdy's cycle instead.
-export ABC_CLOCK_PERIOD_IN_PS = 9500
+export ABC_CLOCK_PERIOD_IN_PS = 8800
 
 # SDC_FILE is unset by the time POST_CTS_TCL runs
 export SAR_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc

@@ -11,10 +11,10 @@
 # them fails. ff_n40C_1v95 has no analog corner of its own. The deck at ff, 1.9 V and -40 C, run
 # outside signoff, gave 1.14, 0.96 and a 7.70 ns window, so it takes ff_hot's figures.
 set core_figures {
-    ss_n40C_1v60 {1.5 1.8 1.55 4.4}
-    ss_100C_1v60 {1.5 1.8 1.55 3.2}
-    ff_100C_1v95 {0.4 1.0 0.9 2.5}
-    ff_n40C_1v95 {0.4 1.0 0.9 2.5}
+    ss_n40C_1v60 {1.5 1.8 1.55 3.4}
+    ss_100C_1v60 {1.5 1.8 1.55 3.0}
+    ff_100C_1v95 {0.4 1.0 0.9 2.0}
+    ff_n40C_1v95 {0.4 1.0 0.9 2.0}
 }
 
 # The bench loads one Liberty corner at a time. The flow loads its slow and fast corners together,
@@ -56,10 +56,10 @@ if {[llength $corners] == 1} {
 # clk is the 5 MHz sampling clock.
 create_clock -name clk -period 200 -waveform {0 100} [get_ports clk]
 
-# rdy rises once a decision, at most every 9.5 ns (the bitloop deck's shortest cycle). Its falling
+# rdy rises once a decision, at most every 8.8 ns (the bitloop deck's shortest cycle). Its falling
 # edge stands for the load edge of dout and valid, the tenth rdy's fall. That fall comes early,
 # because the register drops conv on the tenth rdy and conv's fall resets the latch.
-set rdy_cycle 9.5
+set rdy_cycle 8.8
 create_clock -name rdy -period $rdy_cycle -waveform [list 0 $load_edge] [get_ports rdy]
 
 # Before the trees exist, the flow sizes against a latency a little under the 0.96 ns that the built
