@@ -26,11 +26,13 @@ OFFSET_TAGS = ("400", "200", "100", "050", "000")
 
 # The offset deck, read at the second decision instead of the first. The first decision's latch
 # clock comes through conv's delay and every later one through rdy's, and their offsets differ (by
-# 0.8 LSB at tt on the drawn core), so the model takes both. conv stays high long enough for a
-# second decision at ss_cold, and no stop cuts the run at the first.
+# 0.8 LSB at tt on the core drawn before the matching mends), so the model takes both. Near
+# balance at ss_cold each decision can take over 12 ns, so conv stays high and the run lasts 40 ns,
+# and no stop cuts the run at the first decision.
 LATER_DECISION_EDITS = (
     ("stop when v(rdy) > $&stoplevel\n", ""),
-    ("Vconv conv 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 20n 40n)", "Vconv conv 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 30n 60n)"),
+    ("Vconv conv 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 20n 40n)", "Vconv conv 0 pulse(0 {vdd} 0.2n 0.2n 0.2n 45n 90n)"),
+    ("    tran 50p 25n\n", "    tran 50p 40n\n"),
     ("    let firstedge = vecmin(rest)\n",
      "    let rest = rest + (rest le vecmin(rest))\n    let firstedge = vecmin(rest)\n"),
     ("    if edges < 0.5\n", "    if edges < 1.5\n"),
