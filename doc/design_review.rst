@@ -240,3 +240,82 @@ V7 came with the routed logic, and V8 from a study of the arrays' bottom plates 
      - A signed agreement figure is negative at ss_cold and would fail.
      - rms_gap_lsb is the magnitude of the difference.
      - row model_agreement (sine bench prints rms_gap_lsb)
+
+Review of the drawn core, the model, the routed logic and the datasheet
+-----------------------------------------------------------------------
+
+The drawn core, its extraction, the model and the routed logic were reviewed after the first
+datasheet (clean-clone CI run of commit 2fd470d), with the model and offset benches over 20 draws
+at ff_hot and a reading of the layout scripts and the extracted netlist. The cases below are
+those that the comparator and the redrawn core answer. The logic's cases (W3, W8 to W12 and W16)
+come with the rebuilt logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - Over 20 draws at ff_hot the model's SNDR spans 55.94 to 56.94 dB, the comparator noise
+       reaches 0.518 LSB, the DNL 0.68 LSB and the offset step 0.67 LSB, because the
+       preamplifier's gain falls to 1.7 there and the latch integrates for about 1.2 ns.
+     - The latch's input pair at L=0.3 and loads of the 0.35 um res_high_po body with 15 %
+       more resistance raise the gain at ff_hot to 1.98 and take the noise there to 0.34 LSB.
+       A bit-loop delay that trips near the NMOS threshold gives back the time at ss_cold.
+       The offset step and the DNL at ff_hot are still over their rows in a few draws (open,
+       in signoff/pending).
+     - rows sndr_draws, dnl_draws, missing_codes_draws, noise_corners and offset_step_corners
+       over 20 draws at every corner
+   * - W2
+     - A low-noise mode for the late decisions brings a step between the modes of about 10 LSB
+       in a bad draw, which would take out the codes next to every multiple of 8.
+     - No mode. The normal comparator must meet the rows by itself.
+     - rows noise_corners and offset_step_corners
+   * - W4
+     - The noiseless model's codes differed from the transistors' by 1.0 to 1.8 LSB rms while
+       the fitted gap stayed under 0.04 LSB: an alternating error at ss_cold from a sampling
+       instant about 0.5 ns late, and a constant 0.75 to 1 LSB at tt and ff_hot.
+     - The model samples with the aperture and the held amplitude of its own sampler run,
+       tracks a sine to first order exactly, and takes the later decisions' offset from the
+       offset deck read at the second decision.
+     - row model_codes (sine bench, every corner)
+   * - W5
+     - The noise method's window, the first rise of the latch outputs' common mode through the
+       metastable level, could land on a later decision under mismatch.
+     - The window runs from clkl's first rise to where the outputs' common mode reaches the
+       metastable level or turns back, within the first decision only, from a balance at the
+       comparator's own offset in the same draw.
+     - noise row and noise_corners; the model bench over 20 draws at every corner
+   * - W6
+     - The drawn core's +2.4 mV systematic offset came from unequal kickback of the latch onto
+       pop and pon. The load resistors returned to vss through the guard ring's local
+       interconnect, the latch had no dummies, the preamplifier's pair shared its n-well with
+       the latch's switching PMOS, and outp and outn carried 8.4 and 11.0 fF.
+     - pop and pon cross at the axis and their load jumpers are mirrored in pairs, so each
+       coupling to the latch differs by under 0.01 fF. The load chains end on a metal vss track
+       and the ring is strapped in met1. Tied dummies end every latch row. The pair has its
+       own n-well with a tap ring. outp's track through the gap is as long as outn's. The
+       systematic offset is -0.11 mV (offset bench, tt, no mismatch).
+     - offset bench's nominal run; pex and LVS in signoff/core.toml; offset_step
+   * - W7
+     - flow/constraint.sdc held the core's figures by hand from the bitloop deck, so a redrawn
+       core would leave setup_slack and hold_slack passing against old numbers.
+     - The bitloop deck prints its margin against the figures that it reads from the SDC.
+       With the new delay the SDC holds DAC windows of 3.4, 3.0 and 2.0 ns and an 8.8 ns rdy
+       cycle, and the flow was rerun.
+     - row core_sdc_margin (bitloop deck, every corner)
+   * - W13
+     - The power deck (1318 s) and the faults (480 s) alone made CI's 30 minutes, and the draw
+       rows add about 1,700 CPU-seconds.
+     - The power deck averages the first two conversions and the power-down deck one period,
+       both at a 0.2 ns step cap. CI prints each bench's run and ngspice CPU seconds.
+     - the wall time and the table by bench that .ci/run prints
+   * - W15
+     - The layout mends could use up preamp_bandwidth's room at ss_hot, about 18 MHz at 12 MHz
+       per fF on pop or pon.
+     - Mirrored and crossed wiring instead of shields. The capacitance on pop and pon rose by
+       about 0.4 fF and the bandwidth fell from 217.6 to 209.0 MHz at ss_hot.
+     - row preamp_bandwidth on the extracted core

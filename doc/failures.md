@@ -157,3 +157,55 @@ Bit 9 stayed on rdy, because behind a gate its 0.5 pF DAC lines missed setup at 
 The clean-clone `.ci/run` of commit 5a6b981 took 2287 s on 8 cores. The power deck at tt (1318 s) and the power-down deck (827 s), both with the routed logic as kit cells at a 0.1 ns step cap, were the longest runs, and signoff started the power deck only after the command benches, so it alone set the end of the table. The faults then took 480 s, mostly the missing-codes fault, which runs the model over 20 draws one at a time at about 26 s a draw. About 180 s of each power deck is ngspice expanding the kit cells of the logic before the transient starts (a copy of the tt power run stopped at 2 ns took 180 s).
 
 Both decks now cap the step at 0.2 ns. At tt the power deck reads 280.63 uW against 275.29 uW at 0.1 ns (signoff sim run n_power and the CI run of 5a6b981), with vddd 138.15 against 133.37 uW and vdda and vref within 0.6 %, and the power-down deck reads 1.2076 uA at ff_hot against 1.1756 uA. The model's block runs of one draw go four at a time (about 13 s a draw at tt instead of 27 s), and `make all` builds the routed logic, the co-simulation library and the drawn core side by side. The clean-clone `.ci/run` of commit e921edc took 1487 s, with the faults at 185 s, and ended in SIGNOFF PASS for both configurations.
+
+## model: one offset for every decision
+The model took the offset bench's figure, which times the first decision, for all ten decisions. The first decision's latch clock comes through conv's delay and every later one through rdy's, and on the drawn core of commit e921edc the later decisions flipped 1.24 mV (0.79 LSB) lower at tt with no mismatch (offset deck read at its second decision, scratch deck off_second). The first decision alone sets the transition between codes 511 and 512, so this was a mid-scale DNL that no row saw. A DC staircase through mid-scale on the whole converter at tt gave the new model's code at 24 of 25 levels and the old model's at 10 (scratch run dc_tt). The model now also reads the offset at the second decision (decision_shift_lsb). With it, the locked rows dnl and missing_codes missed at tt (1.125 LSB and one missing code over 20 draws, run r_model20_tt), and dnl_draws reached 2.31 LSB at ff_hot (r_model20_ff_hot). The difference came from the unequal kickback of the drawn core (next entries): on the redrawn core it is 0.008 LSB at tt with no mismatch, and the worst DNL over 20 draws is 0.52 LSB at tt and 0.96 LSB at ff_hot (runs rd_model20_tt and rd_model20_ff_hot).
+
+## mismatch: a draw follows the order of the deck
+A mismatch draw is dealt to the devices in the order that a deck lists them. The model's offset deck of ff_hot draw 18 gave +32.6 mV, and the same deck with two unconnected transistors ahead of the core gave -7.0 mV (scratch decks off_a and off_b). Each of the model's block decks therefore sees its own draw of the core. The first try at a balanced noise window took the offset deck's offset into the noise deck's own circuit and left the latch 30 mV off balance in draw 18. The window deck is now built from the offset deck's circuit sections in their order, so that the two share a draw.
+
+## noise bench: window through regeneration
+The noise estimate integrated the latch's noise up to the first rise of the outputs' common mode through the metastable level. In the waveforms that common mode never reaches the level while the latch integrates (0.82 V against 0.857 V at tt): it peaks, dips as one side regenerates, and reaches the level only when the winning side is near vdd. The window therefore ran through regeneration, and under mismatch it could land late in the first decision (3.47 ns at ss_cold in draw 10 against 1.55 to 2.4 ns) or, as the review found, in a later one. The window now starts at clkl's first rise and ends, within the first decision, where the common mode reaches the level or turns back, with the input balanced at the comparator's own offset. The estimate rose on the drawn core of commit e921edc: 0.371 LSB at tt, 0.373 at ss_hot (0.283 before), 0.537 at ff_hot (0.477 before), and 0.224 at ss_cold, where the crossing came first (runs r_noise2_CORNER). Over 20 draws the windows span 0.70 to 0.95 ns at ff_hot and 1.97 to 2.72 ns at ss_cold, and no run stopped.
+
+## model: sampling instant and amplitude
+The noiseless model's codes differed from the transistors' by 1.0 to 1.8 LSB rms. The held top plates match the model once a delay and a gain are taken out: -0.076 ns at tt and -0.337 ns at ss_cold, and -0.125 % at tt. The sampler deck gives that aperture only when smp falls as fast as the logic drives it (72 ps at tt); with the deck's 0.5 ns edge it was 0.08 to 0.1 ns off. First-order tracking of a sine also loses (w tau)^2/2 of amplitude, which the old model, a delayed source, lacked. Attempts at model_codes (at most 0.5 LSB):
+1. Aperture from a ramp pair in the model's sampler run, the later decisions' offset and exact first-order tracking: 0.250 LSB at tt and 0.500 at ss_cold (runs r_sine_tt_a1, r_sine_ss_cold_a1).
+2. As 1, with the amplitude the sampler holds at a full-scale crest from the same run: 0.000, 0.306, 0.250 and 0.177 LSB at tt, ss_cold, ss_hot and ff_hot (r_sine_CORNER_a2). Kept.
+
+## bitloop deck: cmp never fell
+flow/constraint.sdc took cmp's fall after conv from the bitloop deck, but with the +2.4 mV offset of the drawn core both residue runs decided the same way, so cmp never fell after conv in the deck. The large residue is now set against the small run's decision, and one more run covers the other sign for the shortest cycle and the first decision. The deck prints its margin against the SDC's figures (row core_sdc_margin). On the core of commit e921edc every margin was met by 10 to 82 ps.
+
+## core layout: matching mends
+The layout was mended in five steps, each checked with signoff/core.toml, the offset bench with no mismatch at tt and the preamp bench at ss_hot (runs lN_* in the helper's scratch folders, figures here for the kept steps):
+
+| Step | Offset, tt | Preamp bandwidth, ss_hot | Ten decisions, ss_cold |
+|---|---|---|---|
+| none (commit e921edc) | +2.44 mV | 217.6 MHz | 127.9 ns |
+| load chains to a metal vss track, ring strapped in met1 | | | 129.1 ns |
+| preamplifier pair in its own n-well | +1.89 mV | | 129.6 ns |
+| pop and pon crossed at the axis, load jumpers in mirrored pairs | -0.31 mV | 209.2 MHz | |
+| tied dummies, outp's track as long as outn's, latch pair under the preamp's drains | -0.11 mV | 209.0 MHz | 135.7 ns |
+
+Averaging couplings in copies of the extracted netlist found the cause of what was left after pop and pon were crossed: the packer had put all of pon's lower load jumpers beside the new vss track (pon's taps 0.5 fF more to vss than pop's). The ten decisions at ss_cold grew because the bitloop deck's residue no longer sits on top of 2 mV of offset (127.6 and 125.8 ns with a residue of 2.5 mV of either sign). An ABBA input pair for the latch passed DRC and LVS but cost 5.3 MHz of preamp bandwidth and moved the offset to +0.49 mV, so it was not kept. The cross-coupled PMOS were not put in ABBA, since their crossed tracks would load xp and xn with about 4 ns of conversion-time room left at ss_cold.
+
+## comparator: margin at ff_hot
+Over 20 draws at ff_hot the model's SNDR fell to 55.94 dB, because the preamplifier's gain is 1.7 there and the latch integrates for about 1.2 ns, so the latch's noise reaches the input almost undivided. The schematic core with lumped loads, the method of the stretch-SNDR entry above, did not reproduce the extracted core on the tight rows (266.9 MHz of preamp bandwidth at ss_hot against 217.6 MHz extracted, since it halved the couplings' Miller part), so each change was judged on a copy of the extracted core with the changed devices edited in place, which reproduced every figure of the extracted core with no edit (runs f0_*). Noise is the noise bench's estimate before its window was mended (next-but-one entry above), which reads lower at tt, ss_hot and ff_hot.
+
+| Copy | Change | Noise ff_hot, tt (LSB) | Preamp bandwidth ss_hot | Ten decisions ss_cold |
+|---|---|---|---|---|
+| f0 | none | 0.477, 0.334 | 217.6 MHz | 127.9 ns |
+| l1 | latch pair L=0.3 | 0.325, 0.237 | 213.4 MHz | 137.3 ns |
+| l2 | latch pair L=0.5 | 0.288, 0.208 | 206.2 MHz | 148.8 ns |
+| l3 | cross-coupled PMOS L=0.3 | 1.097, 0.751 | 217.6 MHz | 146.7 ns |
+| r2 | loads of the 0.35 um body, 15 % more resistance | 0.425, 0.298 | 220.7 MHz | 128.2 ns |
+| c1 | r2 and latch pair L=0.3 | 0.302, 0.222 | 215.9 MHz | 138.5 ns |
+| c3 | r2 and latch pair L=0.5 | 0.269, 0.196 | 207.7 MHz | 151.0 ns |
+
+The 0.35 um load body has about a third of the 0.69 um body's capacitance, which is worth 32 MHz at ss_hot with the same resistance, and r2 spends it on 15 % more load, which raises the gain at ff_hot from 1.74 to 1.98. A longer latch pair keeps the cross-coupled PMOS's noise off xp and xn, while a longer cross-coupled PMOS makes the latch far noisier.
+
+c1 costs about 10 ns at ss_cold. The bit-loop delay's window was 1.2 ns longer at ss_cold than at ss_hot, because the balanced inverter after the starved node trips lower at cold. An inverter that trips just above the NMOS threshold moves the other way with temperature, so with a smaller capacitor every corner gets about the same DAC time (4.9 ns at ss_cold and ss_hot, 5.5 ns at tt and ff_hot after the logic's slowest DAC line), and the ready mirror at 12.5 uA saves a little more. Two charge pumps that shorten the late decisions' windows gave about 21 ns at ss_cold, but switched at the third or fourth decision rather than the fifth and kicked vbn, so neither was kept. The kept comparator is c1 with that delay (redrawn core: ten decisions 132.1 ns at ss_cold in signoff/core.toml, preamp bandwidth 215.7 MHz at ss_hot, alpha 0.99703 at ff_hot, noise 0.337 LSB at ff_hot and 0.244 LSB at tt by the mended window, runs rd_preamp_ss_hot, rd_alpha_ff_hot and rd_model_CORNER).
+
+Over 20 draws on the redrawn core the model's SNDR is 57.73 to 58.43 dB at ff_hot and 59.29 to 59.92 dB at tt (runs rd_model20_ff_hot and rd_model20_tt). Two rows are still missed at ff_hot. The offset step reaches 0.912 LSB in draw 7 (2 draws of 20 over 0.5 LSB, run rd_offset), and the largest DNL 0.96 LSB in draw 17 (4 of 20 over 0.8 LSB). The larger loads let the preamplifier's gain fall 4.7 % from the first decision's common mode to the last at ff_hot (2.7 % before), and a draw with 25 mV of latch offset turns that into a step of most of an LSB. With the old comparator on the core before the mends the same rows gave 0.672 LSB and 2.31 LSB (runs r_offset20_ff_hot and r_model20_ff_hot).
+
+## SDC: the flatter delay's windows
+The new delay leaves the DAC lines less time after rdy, so the bitloop deck's margins against flow/constraint.sdc went negative: -0.94 ns at ss_cold, -0.19 ns at ss_hot and -0.48 ns at ff_hot on the DAC window, and rdy's shortest cycle at ff_hot fell to 8.85 ns against 9.5 ns (run rd_bitloop). The SDC now holds DAC windows of 3.4, 3.0 and 2.0 ns and an 8.8 ns rdy cycle, the flow meets them with 0.0127 ns of setup slack and 0.1536 ns of hold slack (run rd_flow), and the margins are 0.060, 0.014 and 0.015 ns (run rd_bitloop2).
