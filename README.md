@@ -115,7 +115,7 @@ With en low the logic is cleared and its clock gated, the bias lines go to their
 
 ## Routed logic
 
-`flow/` holds the configuration, constraints and hooks for the stock OpenROAD flow scripts (under `FLOW_HOME`), which synthesise sar_logic from `rtl/` onto sky130_fd_sc_hd, place it, build clock trees for clk and rdy, route it, and repair it at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners together (`make flow`, work folder `build/flow`). `flow/constraint.sdc` declares clk (200 ns), rdy (9.5 ns, the fastest bit cycle) with its falling edge as the load edge of dout and valid, cmp's input delay against rdy with the 0.6 ns lead that the ready detector guarantees, and the DAC lines' output budget after rdy. The core's figures that it uses come from the bitloop deck on the extracted core and are written beside them.
+`flow/` holds the configuration, constraints and hooks for the stock OpenROAD flow scripts (under `FLOW_HOME`), which synthesise sar_logic from `rtl/` onto sky130_fd_sc_hd, place it, build clock trees for clk and rdy, route it, and repair it at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners together (`make flow`, work folder `build/flow`). `flow/constraint.sdc` declares clk (200 ns), rdy (8.8 ns, the fastest bit cycle) with its falling edge as the load edge of dout and valid, cmp's input delay against rdy with the 0.6 ns lead that the ready detector guarantees, and the DAC lines' output budget after rdy. The core's figures that it uses come from the bitloop deck on the extracted core, which reads them back from the SDC and prints its margin against each (row core_sdc_margin), so a redrawn core that no longer meets them fails.
 
 The bench `flow` (`bench/flow.sh`) times the routed netlist with its SPEF in OpenSTA at each slow and fast Liberty corner of the kit, one at a time, with a 5% derate, and prints the worst setup and hold slack, and the router's violation count from its DRC report. The planted fault flow_slow_corner leaves the slow corner out of the flow's corners, so the flow repairs at the fast corner alone, and setup_slack fails.
 
@@ -123,7 +123,9 @@ The logic's output delays in the transistor benches come from OpenSTA on the rou
 
 ## Model
 
-dormsar/model.py is the converter's model, and bench/model.py its bench. At each corner and mismatch draw the bench simulates its own block runs through signoff's header and netlist: the bit, dummy and top-plate capacitances of both arrays from an AC run (with the samplers and the extracted core on the top plates), the comparator's offset at each decision's common mode (0.4 V down to 0 V) by the offset bench's bisection, the comparator's noise by the noise bench's method, the DAC's step left unsettled at the bit loop's 4.6 ns budget by the dacstep deck's method (an upper bound, since the measured window is longer), and the sampler's on resistance and leakage. The model then samples through first-order tracking with kT/C noise and takes ten monotonic decisions, each against the offset and noise at its own common mode. It prints sndr_db for a near-Nyquist sine at the converter's own full scale less the offset (with amplitude_v and alpha), dnl_max_lsb and missing_codes from a noiseless ramp of 128 conversions a code, and the untrimmed offset_lsb. The sine bench runs the same block runs and the noiseless model at the transistor run's own sampling instants and prints rms_gap_lsb.
+dormsar/model.py is the converter's model, and bench/model.py its bench. At each corner and mismatch draw the bench simulates its own block runs through signoff's header and netlist: the bit, dummy and top-plate capacitances of both arrays from an AC run (with the samplers and the extracted core on the top plates), the comparator's offset at each decision's common mode (0.4 V down to 0 V) by the offset bench's bisection, read at the first decision and again at the second, since the first decision's latch clock comes through conv's delay and every later one through rdy's, the comparator's noise by the noise bench's method, the DAC's step left unsettled at the bit loop's 4.6 ns budget by the dacstep deck's method (an upper bound, since the measured window is longer), and from the sampler deck the switch's on resistance and leakage, its aperture (the delay from smp's fall to the held sample) and the amplitude that it holds at a full-scale crest. The model then samples at its aperture through exact first-order tracking with kT/C noise and takes ten monotonic decisions, each against the offset and noise at its own common mode and decision. It prints sndr_db for a near-Nyquist sine at the converter's own full scale less the offset (with amplitude_v and alpha), dnl_max_lsb and missing_codes from a noiseless ramp of 128 conversions a code, the untrimmed offset_lsb, and decision_shift_lsb, the first decision's offset less the later ones'. The sine bench runs the same block runs and the noiseless model at the transistor run's own sampling instants and prints rms_gap_lsb, the difference of the two records' fitted errors, and rms_code_difference_lsb, their code-by-code difference (row model_codes).
+
+Each block deck of one draw gets its own draw of the core's mismatch, because ngspice deals a draw to the devices in the order that a deck lists them. The noise bench's window deck is therefore built from the offset deck's circuit, in its order, so that the window is measured at the offset of the same draw.
 
 The planted fault cdac_bit7 draws bit 7 of the array with 127 units, which the model turns into missing codes.
 
