@@ -8,45 +8,52 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit e921edc with an empty HOME (2026-12-25, 1487 s wall time on 8 cores), which ended in SIGNOFF PASS for signoff/core.toml and for signoff/dormsar.toml. The last row is signoff/core.toml's. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR and the stretch power are missed, and both stand in `signoff/pending` with their attempts in doc/failures.md. The power and power-down decks run with a 0.2 ns step cap, which reads the power at tt about 2 % higher than a 0.1 ns cap: 280.63 uW in this run against 275.29 uW with a 0.1 ns cap in the run of commit 5a6b981, whose logic and circuits were the same. The datasheet is doc/datasheet.md.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25, 2433 s wall time on 8 cores, with one design run of two simulator processes beside it), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: two of the project's own rows over 20 draws at every corner, the offset step and the DNL, are missed at ff_hot and stand in `signoff/pending` with their attempts in doc/failures.md. The last row is signoff/core.toml's. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR (at ff_hot) and the stretch power are missed. The power deck averages the first two conversions at a 0.2 ns step cap. Over the same run's five conversions from 500 to 1500 ns a copy of the deck read 280.67 uW where the first two read 276.91 uW (scratch copy phsa2 of the tt power run of commit e921edc), because the power of one conversion moves with its code, and a 0.2 ns cap reads about 2 % more than 0.1 ns. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.31 | LSB | tt | 0.31 | 0.31 | met on the schematic |
-| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.3704 | LSB | ss_hot | 0.31 | 0.3704 | met on the schematic |
-| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 129.84 | ns | ss_cold | 94.702 | 129.84 | met on the schematic |
-| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0368 | LSB | tt | 0.0065 | 0.0368 | met on the schematic |
+| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.2776 | LSB | tt | 0.2776 | 0.2776 | met on the schematic |
+| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.3651 | LSB | ff_hot | 0.2776 | 0.3651 | met on the schematic |
+| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 122.36 | ns | ss_cold | 89.287 | 122.36 | met on the schematic |
+| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0079 | LSB | ff_hot | 0 | 0.0079 | met on the schematic |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2076 | uA | ff_hot | 1.2076 | 1.2076 | met on the schematic |
-| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.28347 | LSB | ss_hot | 0.28347 | 0.28347 | met on the schematic |
-| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 56.378 | dB | ff_hot | 56.378 | 60.112 | met on the schematic |
-| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 56.378 | dB | ff_hot | 56.378 | 60.112 | missed on the schematic (stretch) |
-| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.11076 | LSB | tt sample 1 | 0.046319 | 0.11076 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2052 | uA | ff_hot | 1.2052 | 1.2052 | met on the schematic |
+| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.25605 | LSB | ss_hot | 0.25605 | 0.25605 | met on the schematic |
+| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 58.221 | dB | ff_hot | 58.221 | 60.855 | met on the schematic |
+| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 58.221 | dB | ff_hot | 58.221 | 60.855 | missed on the schematic (stretch) |
+| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.51994 | LSB | tt sample 11 | 0.051981 | 0.51994 | met on the schematic |
 | missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| untrimmed input-referred offset, reported and not bounded | no limit | -3.944 | LSB | tt sample 1 | -6.504 | 17.144 | measured on the schematic (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 280.63 | uW | tt | 280.63 | 280.63 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 280.63 | uW | tt | 280.63 | 280.63 | missed on the schematic (stretch) |
+| untrimmed input-referred offset, reported and not bounded | no limit | 2.296 | LSB | tt sample 1 | -13.48 | 4.888 | measured on the schematic (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 277.83 | uW | tt | 277.83 | 277.83 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 277.83 | uW | tt | 277.83 | 277.83 | missed on the schematic (stretch) |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1565 | ns | tt | 0.1565 | 0.1565 | met |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.0127 | ns | tt | 0.0127 | 0.0127 | met |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1536 | ns | tt | 0.1536 | 0.1536 | met |
 | router violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99705 |  | ff_hot | 0.99705 | 0.99781 | met on the schematic |
+| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99703 |  | ff_hot | 0.99703 | 0.9978 | met on the schematic |
 | largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
-| rdy behind cmp, the smaller of both decisions | at least 0.6 | 1.3172 | ns | ss_cold | 1.3172 | 1.3172 | met |
+| rdy behind cmp, the smaller of both decisions | at least 0.6 | 1.0454 | ns | ss_cold | 1.0454 | 1.0454 | met |
 | latch evaluations in one conversion, with conv dropped after the tenth rdy | at least 10, at most 10 | 10 |  | tt | 10 | 10 | met |
 | rdy pulses beyond one for each latch evaluation, residue of 0.1 LSB | at most 0 | 0 |  | tt | 0 | 0 | met |
+| bit loop's falls after conv, window, shortest cycle and first decision against the logic's constraints, least margin | at least 0 | 0.0142 | ns | ss_hot | 0.0142 | 0.0597 | met |
 | vbn and vbp within 1% of their final values after en rises | at most 150 | 39.166 | ns | ss_cold | 33.802 | 39.166 | met on the schematic |
 | MSB step of one side, settling time constant of the top plate through the pull-ups | at most 0.7 | 0.6477 | ns | ss_cold | 0.6477 | 0.6477 | met on the schematic |
 | top-plate error at the next decision after the MSB step, without redundancy | at most 0.5 | 0.29182 | LSB | ss_cold | 0.29182 | 0.29182 | met on the schematic |
-| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 13.817 | fF | ss_hot | 12.185 | 13.817 | met |
-| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 217.57 | MHz | ss_hot | 217.57 | 293.86 | met |
-| tail source's drain-source voltage above its saturation voltage, both gates at 0.8 V | at least 0 | 0.086327 | V | ss_cold | 0.086327 | 0.57431 | met |
-| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.19478 | V | ff_hot | 0.19478 | 0.54919 | met |
-| comparator offset at each decision's common mode against the first decision's, largest difference | at most 0.5 | 0.104 | LSB | tt sample 7 | 0.008 | 0.104 | met |
-| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 127.86 | ns | ss_cold | 93.305 | 127.86 | met |
+| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 13.869 | fF | ss_hot | 12.229 | 13.869 | met |
+| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 215.7 | MHz | ss_hot | 215.7 | 272.19 | met |
+| tail source's drain-source voltage above its saturation voltage, both gates at 0.8 V | at least 0 | 0.085794 | V | ss_cold | 0.085794 | 0.57357 | met |
+| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.17019 | V | ff_hot | 0.17019 | 0.52673 | met |
+| comparator offset at each decision's common mode against the first decision's, largest difference | at most 0.5 | 0.096 | LSB | tt sample 6 | 0.016 | 0.096 | met |
+| noiseless model's codes against the transistors', code by code, on the same 32-sample sine | at most 0.5 | 0.3953 | LSB | ss_hot | 0 | 0.3953 | met on the schematic |
+| comparator offset step between decisions' common modes, every corner, 20 fixed-seed draws | at most 0.5 | 2.064 | LSB | ff_hot sample 13 | 0.008 | 2.064 | missed |
+| near-Nyquist sine at the converter's own full scale, model, every corner, 20 fixed-seed draws | at least 56 | 57.726 | dB | ff_hot sample 14 | 57.726 | 60.969 | met on the schematic |
+| largest DNL magnitude, model, every corner, 20 fixed-seed draws | at most 0.8 | 0.96184 | LSB | ff_hot sample 17 | 0.051981 | 0.96184 | missed on the schematic |
+| missing codes, model, every corner, 20 fixed-seed draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C, every corner | at most 0.45 | 0.33723 | LSB | ff_hot | 0.14792 | 0.33723 | met on the schematic |
+| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 132.07 | ns | ss_cold | 90.348 | 132.07 | met |
 
 The core (preamplifier, latch, ready detector and bit-loop delay) is drawn and extracted, and every bench that lists it or instantiates the top level simulates its extracted netlist: the sine rows (function_tt, function, conversion_time, sine_saturation), wake_first_code, the power and power-down rows, noise, alpha, ready_lag, the two bit-loop rows, the four preamplifier rows, offset_step, and core_conversion_time in signoff/core.toml. The sampler, the arrays and the bias block are still schematics with junction areas, which is why signoff marks most of those rows "on the schematic" as well. signoff/core.toml judges the drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and core_conversion_time at the four corners.
 
@@ -56,23 +63,22 @@ The sine record above is from the CI run of commit 8e338b1, before the logic was
 
 ### Mismatch
 
-The comparator's offset over 20 fixed-seed draws at tt, from the offset bench on the extracted core (signoff sim run w_offset20 on commit 8e338b1), spans -10.2 to +26.8 mV (6.2 LSB rms) at the first decision's common mode. Between the first decision (0.4 V) and the last (0 V) it moves by at most 0.10 LSB. The drawn core alone, with no mismatch, sits at +2.4 mV (offset bench, run w_offset_nom), mostly from the wiring of the preamplifier's outputs (see doc/failures.md).
+Best, median and worst of the comparator's noise, the model's SNDR and DNL, and the offset bench's step over 20 fixed-seed mismatch draws at each corner, with the untrimmed offset's span and median, from the CI run above (scripts/draw_summary.py). The last line is the noise bench's estimate with no mismatch, the figure that the noise row holds at ss_hot and noise_corners at every corner. The model and the offset bench each draw their own mismatch of the core (see Model), so a draw's offset step and DNL are not of the same circuit.
 
-The sine bench over five draws at tt (`signoff sim signoff/dormsar.toml sine --corner tt --samples 5`, run w_sine5 on the extracted core of commit 8e338b1):
-
-| Draw | rms code error | Fitted offset | Longest conversion |
-|---|---|---|---|
-| 1 | 0.282 LSB | +6.18 LSB | 103.9 ns |
-| 2 | 0.298 LSB | +3.59 LSB | 101.7 ns |
-| 3 | 0.345 LSB | +1.68 LSB | 100.3 ns |
-| 4 | 0.297 LSB | -3.85 LSB | 105.6 ns |
-| 5 | 0.314 LSB | -0.59 LSB | 111.0 ns |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| comparator noise (LSB rms) | 0.233 / 0.244 / 0.258 | 0.142 / 0.149 / 0.159 | 0.248 / 0.256 / 0.271 | 0.324 / 0.335 / 0.357 |
+| SNDR (dB) | 59.9 / 59.6 / 59.3 | 61 / 60.8 / 60.7 | 59.5 / 59.3 / 59 | 58.4 / 58.1 / 57.7 |
+| largest DNL (LSB) | 0.052 / 0.138 / 0.52 | 0.287 / 0.347 / 0.444 | 0.578 / 0.643 / 0.778 | 0.175 / 0.474 / 0.962 |
+| untrimmed offset (LSB) | -13.48 to +4.89, median -0.67 | -13.24 to +5.70, median -0.84 | -13.67 to +5.02, median -0.68 | -16.38 to +6.60, median -0.50 |
+| offset step (LSB) | 0.016 / 0.04 / 0.096 | 0.008 / 0.048 / 0.192 | 0.016 / 0.08 / 0.224 | 0.048 / 0.728 / 2.06 |
+| noise estimate with kT/C, no mismatch (noise bench, LSB rms) | 0.244 | 0.148 | 0.256 | 0.337 |
 
 ## Drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The comparator sits above the bit loop, 39.5 x 66.1 um in all (2612 um² of drawn shapes in signoff's figures of the CI run above; `make layout`, picture from `make doc/core_layout.png`). From the top: the preamplifier's eight-segment load resistors, interdigitated in pairs, its input pair in D A B B A D with dummies at both ends and the tail's halves at the row's ends, then the latch, mirror-symmetric about the vertical axis, with clkl entering on the axis, and at the bottom the ready detector and the delay. Nets are joined across the routing channels by met3 straps at their own devices. Each transistor that is split into fingers is written in its circuit file as its drawn finger (w) with their count (m and mult), because the kit's model bins on the finger's width, and the layout script reads the fingers from there and stops where they differ.
+The comparator sits above the bit loop, 40.3 x 61.4 um in all (2473 um² of drawn shapes in signoff's figures of the CI run above; `make layout`, picture from `make doc/core_layout.png`). From the top: the preamplifier's eight-segment load resistors, interdigitated in pairs with their jumpers packed in mirrored pairs, and their chain ends on a metal vss track inside a guard ring strapped in met1. Below them the preamplifier's input pair in D A B B A D, in an n-well of its own with an n-tap ring, with dummies at both ends and the tail's halves at the row's ends. Its outputs pop and pon cross at the axis between two tracks, so that each couples equally to the latch's inner nodes and tail. Then the latch, mirror-symmetric about the vertical axis with tied dummies at the ends of every row and its input pair under the preamplifier's drains, with clkl entering on the axis, and at the bottom the ready detector and the delay, with outp and outn crossing the gap on tracks of equal length. Nets are joined across the routing channels by met3 straps at their own devices. Each transistor that is split into fingers is written in its circuit file as its drawn finger (w) with their count (m and mult), because the kit's model bins on the finger's width, and the layout script reads every device's size from there and stops where fingers differ. With no mismatch the drawn core's offset is -0.09 mV at tt (offset bench, run rd_offset_tt).
 
 ## Ports
 
@@ -105,7 +111,37 @@ make test    # measurement tests, logic bench, reset test and co-simulation smok
 
 `make sine` prints signoff's verdict on the sine bench's rows (including model_agreement), then the codes and the plot. Where a row is not met, the job says so and goes on to the plot. The job's own exit status is that of the record: it fails when the codes are missing or short.
 
-`signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows, and `signoff run signoff/core.toml` checks the drawn core. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`signoff run signoff/dormsar.toml` runs every bench at every corner and judges the specification's rows, and `signoff run signoff/core.toml` checks the drawn core. `.ci/run` installs, builds, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints the time that each bench took and `signoff/pending`.
+
+### CI time
+
+The time by bench of the CI run above (scripts/ci_times.py). Run seconds add up each run's wall time over its corners and draws, and ngspice CPU seconds add up every ngspice run inside, each on one thread. The model's block runs of one draw go four at a time, so its CPU seconds exceed its run seconds. The 84 model runs (nominal and 20 draws at four corners) take two thirds of the CPU, and the planted fault cdac_bit7 reruns the model's 20 draws at tt one after another (795 s). The run took 2433 s, over the 30 minutes that CI aims at, which `signoff/pending` lists.
+
+| Bench | Runs | Run seconds | ngspice CPU seconds |
+|---|---|---|---|
+| model | 84 | 6495 | 12297 |
+| sine | 4 | 1495 | 1686 |
+| fault cdac_bit7 | 1 | 795 | 1357 |
+| offset | 80 | 1011 | 1011 |
+| wake | 4 | 843 | 837 |
+| power | 1 | 685 | 685 |
+| bitloop | 4 | 478 | 478 |
+| powerdown | 1 | 204 | 204 |
+| noise | 4 | 102 | 99 |
+| sampler | 4 | 63 | 63 |
+| fault dummy_on_input | 1 | 13 | 20 |
+| alpha | 4 | 18 | 18 |
+| biaswake | 4 | 7 | 7 |
+| fault overrun_quality | 1 | 6 | 0 |
+| flow | 1 | 5 | 0 |
+| fault ready_mirror_width | 1 | 4 | 3 |
+| ready | 1 | 4 | 4 |
+| preamp | 4 | 4 | 4 |
+| fault flow_slow_corner | 1 | 3 | 0 |
+| dacstep | 1 | 1 | 1 |
+| logic | 1 | 0 | 0 |
+| all | 207 | 12235 | 18774 |
+
 
 ## How it works
 
@@ -131,7 +167,7 @@ The planted fault cdac_bit7 draws bit 7 of the array with 127 units, which the m
 
 ## Open items
 
-`signoff/pending` lists what is not met: the stretch SNDR and the stretch power, the MSB driver's gate-drain voltage at ff_hot (2.004 V against the 1.95 V rule in the scratch top-level run k_kick_sine_ffhot, with no row yet).
+`signoff/pending` lists what is not met: the comparator's offset step and the model's DNL over 20 draws at ff_hot (rows offset_step_corners and dnl_draws, where the latch's kick leaves the preamplifier's pair in triode at the last decisions' common mode), the stretch SNDR at ff_hot and the stretch power, the MSB driver's gate-drain voltage at ff_hot (2.004 V against the 1.95 V rule in the scratch top-level run k_kick_sine_ffhot, with no row yet), and CI's wall time.
 
 ## Files
 

@@ -44,54 +44,61 @@ Every result was simulated at four corners: tt (typical models, 1.8 V, 27 C), ss
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit e921edc with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for both configurations. The last row is from the drawn core's own configuration. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for the drawn core's configuration and SIGNOFF OPEN for the converter's: the offset step and the DNL over 20 draws at ff_hot are missed, and are open items. The last row is from the drawn core's own configuration. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.31 | LSB | tt | 0.31 | 0.31 | met on the schematic |
-| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.3704 | LSB | ss_hot | 0.31 | 0.3704 | met on the schematic |
-| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 129.84 | ns | ss_cold | 94.702 | 129.84 | met on the schematic |
-| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0368 | LSB | tt | 0.0065 | 0.0368 | met on the schematic |
+| 32-sample sine, rms code error after a sine fit, transistors, typical | at most 0.6 | 0.2776 | LSB | tt | 0.2776 | 0.2776 | met on the schematic |
+| 32-sample sine, rms code error after a sine fit, transistors, every corner | at most 0.6 | 0.3651 | LSB | ff_hot | 0.2776 | 0.3651 | met on the schematic |
+| longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 122.36 | ns | ss_cold | 89.287 | 122.36 | met on the schematic |
+| model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0079 | LSB | ff_hot | 0 | 0.0079 | met on the schematic |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2076 | uA | ff_hot | 1.2076 | 1.2076 | met on the schematic |
-| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.28347 | LSB | ss_hot | 0.28347 | 0.28347 | met on the schematic |
-| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 56.378 | dB | ff_hot | 56.378 | 60.112 | met on the schematic |
-| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 56.378 | dB | ff_hot | 56.378 | 60.112 | missed on the schematic (stretch) |
-| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.11076 | LSB | tt sample 1 | 0.046319 | 0.11076 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2052 | uA | ff_hot | 1.2052 | 1.2052 | met on the schematic |
+| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.25605 | LSB | ss_hot | 0.25605 | 0.25605 | met on the schematic |
+| near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 58.221 | dB | ff_hot | 58.221 | 60.855 | met on the schematic |
+| near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 58.221 | dB | ff_hot | 58.221 | 60.855 | missed on the schematic (stretch) |
+| largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.51994 | LSB | tt sample 11 | 0.051981 | 0.51994 | met on the schematic |
 | missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| untrimmed input-referred offset, reported and not bounded | no limit | -3.944 | LSB | tt sample 1 | -6.504 | 17.144 | measured on the schematic (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 280.63 | uW | tt | 280.63 | 280.63 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 280.63 | uW | tt | 280.63 | 280.63 | missed on the schematic (stretch) |
+| untrimmed input-referred offset, reported and not bounded | no limit | 2.296 | LSB | tt sample 1 | -13.48 | 4.888 | measured on the schematic (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 277.83 | uW | tt | 277.83 | 277.83 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 277.83 | uW | tt | 277.83 | 277.83 | missed on the schematic (stretch) |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1565 | ns | tt | 0.1565 | 0.1565 | met |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.0127 | ns | tt | 0.0127 | 0.0127 | met |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1536 | ns | tt | 0.1536 | 0.1536 | met |
 | router violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99705 |  | ff_hot | 0.99705 | 0.99781 | met on the schematic |
+| DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99703 |  | ff_hot | 0.99703 | 0.9978 | met on the schematic |
 | largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
-| rdy behind cmp, the smaller of both decisions | at least 0.6 | 1.3172 | ns | ss_cold | 1.3172 | 1.3172 | met |
+| rdy behind cmp, the smaller of both decisions | at least 0.6 | 1.0454 | ns | ss_cold | 1.0454 | 1.0454 | met |
 | latch evaluations in one conversion, with conv dropped after the tenth rdy | at least 10, at most 10 | 10 |  | tt | 10 | 10 | met |
 | rdy pulses beyond one for each latch evaluation, residue of 0.1 LSB | at most 0 | 0 |  | tt | 0 | 0 | met |
+| bit loop's falls after conv, window, shortest cycle and first decision against the logic's constraints, least margin | at least 0 | 0.0142 | ns | ss_hot | 0.0142 | 0.0597 | met |
 | vbn and vbp within 1% of their final values after en rises | at most 150 | 39.166 | ns | ss_cold | 33.802 | 39.166 | met on the schematic |
 | MSB step of one side, settling time constant of the top plate through the pull-ups | at most 0.7 | 0.6477 | ns | ss_cold | 0.6477 | 0.6477 | met on the schematic |
 | top-plate error at the next decision after the MSB step, without redundancy | at most 0.5 | 0.29182 | LSB | ss_cold | 0.29182 | 0.29182 | met on the schematic |
-| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 13.817 | fF | ss_hot | 12.185 | 13.817 | met |
-| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 217.57 | MHz | ss_hot | 217.57 | 293.86 | met |
-| tail source's drain-source voltage above its saturation voltage, both gates at 0.8 V | at least 0 | 0.086327 | V | ss_cold | 0.086327 | 0.57431 | met |
-| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.19478 | V | ff_hot | 0.19478 | 0.54919 | met |
-| comparator offset at each decision's common mode against the first decision's, largest difference | at most 0.5 | 0.104 | LSB | tt sample 7 | 0.008 | 0.104 | met |
-| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 127.86 | ns | ss_cold | 93.305 | 127.86 | met |
+| input capacitance of one side of the pair, which sets alpha with the arrays | at most 15 | 13.869 | fF | ss_hot | 12.229 | 13.869 | met |
+| preamplifier -3 dB bandwidth with the latch as its load | at least 200 | 215.7 | MHz | ss_hot | 215.7 | 272.19 | met |
+| tail source's drain-source voltage above its saturation voltage, both gates at 0.8 V | at least 0 | 0.085794 | V | ss_cold | 0.085794 | 0.57357 | met |
+| input pair's drain-source voltage above its saturation voltage, inputs at 0 V | at least 0 | 0.17019 | V | ff_hot | 0.17019 | 0.52673 | met |
+| comparator offset at each decision's common mode against the first decision's, largest difference | at most 0.5 | 0.096 | LSB | tt sample 6 | 0.016 | 0.096 | met |
+| noiseless model's codes against the transistors', code by code, on the same 32-sample sine | at most 0.5 | 0.3953 | LSB | ss_hot | 0 | 0.3953 | met on the schematic |
+| comparator offset step between decisions' common modes, every corner, 20 fixed-seed draws | at most 0.5 | 2.064 | LSB | ff_hot sample 13 | 0.008 | 2.064 | missed |
+| near-Nyquist sine at the converter's own full scale, model, every corner, 20 fixed-seed draws | at least 56 | 57.726 | dB | ff_hot sample 14 | 57.726 | 60.969 | met on the schematic |
+| largest DNL magnitude, model, every corner, 20 fixed-seed draws | at most 0.8 | 0.96184 | LSB | ff_hot sample 17 | 0.051981 | 0.96184 | missed on the schematic |
+| missing codes, model, every corner, 20 fixed-seed draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C, every corner | at most 0.45 | 0.33723 | LSB | ff_hot | 0.14792 | 0.33723 | met on the schematic |
+| ten decisions of the drawn, extracted core's bit loop, conv rising to the tenth rdy | at most 140 | 132.07 | ns | ss_cold | 90.348 | 132.07 | met |
 
 ## Timing
 
 | Parameter | Min | Max | Unit | Note |
 |---|---|---|---|---|
 | smp falling after clk rising | 1.12 | 3.37 | ns | routed logic's output delay at ff_hot and ss_cold. The switches open on this edge, so it sets the sampling instant |
-| Conversion time (conv high) | 94.7 | 129.8 | ns | longest of the 32-sample sine record, least and worst corner, limit 140 ns |
-| Tracking time | 65 | | ns | the rest of the 200 ns period |
-| dout and valid change after clk rising | 96 | 135 | ns | derived: the conversion time, 1.1 to 1.9 ns from conv's fall to rdy's fall (bitloop deck on the extracted core), and the routed logic's output delay of 0.7 to 3.2 ns |
+| Conversion time (conv high) | 89.3 | 122.4 | ns | longest of the 32-sample sine record, least and worst corner, limit 140 ns |
+| Tracking time | 74 | | ns | the rest of the 200 ns period |
+| dout and valid change after clk rising | 91 | 128 | ns | derived: the conversion time, 1.1 to 1.9 ns from conv's fall to rdy's fall (bitloop deck on the extracted core), and the routed logic's output delay of 0.7 to 3.2 ns |
 | en setup to clk rising | 2 | | ns | |
 
 A conversion runs as follows. The rising clk edge opens the sampling switches (smp falls) and raises conv. After a delay that lets the switches turn off, the latch makes the first decision, and each decision's rdy stores cmp in one flop and moves one bottom plate of the higher side from vref to ground. The bit-loop delay then starts the next decision. The tenth rdy drops conv, which resets the latch, and the fall of rdy that follows loads dout and valid. The switches then return to tracking for the rest of the period.
@@ -116,33 +123,44 @@ The bias lines settle within 1 % in 39.2 ns after en rises (biaswake deck at ss_
 
 ## Power
 
-At 5 MS/s and tt, with a near-Nyquist full-scale sine, the macro takes 280.6 uW from all its pins (power row, CI run above): 96.7 uW from vdda, 138.1 uW from vddd, 27.9 uW from vref and 17.9 uW at the ibias pin. The power deck caps its step at 0.2 ns, which reads about 2 % more than a 0.1 ns cap (275.3 uW in the CI run of commit 5a6b981, whose circuits and logic were the same), most of it in vddd. The split by block comes from a copy of the power deck with each block on its own supply, run beside that CI run's power folder by scripts/power_split.py (`make doc`), whose blocks add up to the vdda pin within 0.02 %: samplers 9.1 uW, core 69.8 uW, bias 17.8 uW, DAC drivers and vref 27.9 uW, logic 138.0 uW and the ibias pin 17.9 uW. The logic takes half, most of it in the flops that rdy clocks ten times a conversion, the rdy clock tree and the DAC-line drivers, whose load is the cdac inverters' gates. The stretch goal of 250 uW is missed.
+At 5 MS/s and tt, with a near-Nyquist full-scale sine, the macro takes 277.8 uW from all its pins (power row, CI run above): 95.3 uW from vdda, 135.9 uW from vddd, 28.7 uW from vref and 17.9 uW at the ibias pin. The power deck averages the first two conversions with its step capped at 0.2 ns. The power of one conversion moves with its code (263 to 292 uW at tt in scratch copy phsa2 of the power run of commit e921edc, before the comparator changed), and the cap reads about 2 % more than 0.1 ns, which the README quantifies. The split by block comes from a copy of the power deck with each block on its own supply, run beside that CI run's power folder by scripts/power_split.py (`make doc`), whose blocks add up to the vdda pin within 0.04 %: samplers 9.1 uW, core 68.4 uW, bias 17.8 uW, DAC drivers and vref 28.7 uW, logic 135.8 uW and the ibias pin 17.9 uW. The logic takes half, most of it in the flops that rdy clocks ten times a conversion, the rdy clock tree and the DAC-line drivers, whose load is the cdac inverters' gates. The stretch goal of 250 uW is missed.
 
 ![Power by block](power_split.png)
 
 ## Noise and offset
 
-The input-referred noise is 0.283 LSB rms at ss_hot, the row's corner. It is an estimate from .noise of the extracted preamplifier and of the latch held in evaluation at balance over its regeneration window, plus kT/C of the sampled capacitance. ngspice has no periodic noise analysis, so the noise of the clocked comparator is not simulated in a transient. The same estimate gives 0.477 LSB at ff_hot, where the preamplifier's gain is lowest (noise bench run hs_noise_base_ff_hot on commit 2719007, outside CI). That corner's noise is what holds the model's SNDR to 56.4 dB there.
+The input-referred noise is 0.256 LSB rms at ss_hot, the row's corner, and 0.337 LSB at ff_hot, the worst corner (noise bench, CI run above). It is an estimate from .noise of the extracted preamplifier and of the latch held in evaluation over its integration window, from clkl's rise to where the outputs' common mode reaches the metastable level or turns back, plus kT/C of the sampled capacitance. ngspice has no periodic noise analysis, so the noise of the clocked comparator is not simulated in a transient.
 
-The offset is untrimmed. Over 20 fixed-seed mismatch draws at tt the model's input-referred offset spans -6.50 to +17.14 LSB. It is set mostly by the preamplifier's input pair, since the preamplifier's gain is only about 2. The comparator's offset moves by at most 0.104 LSB (offset bench on the extracted core, same draws) between the first decision's common mode (0.4 V) and the last (0 V), which keeps it from turning into DNL.
+The offset is untrimmed. Over 20 fixed-seed mismatch draws the model's input-referred offset spans about -16 to +7 LSB, set mostly by the preamplifier's input pair. Between the first decision's common mode (0.4 V) and the last (0 V) the comparator's offset moves by at most 0.22 LSB at tt, ss_cold and ss_hot, but by up to 2.06 LSB at ff_hot, where the latch's kick leaves the preamplifier's pair in triode at the last decisions and the model's DNL reaches 0.96 LSB in the worst draw. This is open.
+
+Best, median and worst over the 20 draws at each corner, from the CI run above (scripts/draw_summary.py):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| comparator noise (LSB rms) | 0.233 / 0.244 / 0.258 | 0.142 / 0.149 / 0.159 | 0.248 / 0.256 / 0.271 | 0.324 / 0.335 / 0.357 |
+| SNDR (dB) | 59.9 / 59.6 / 59.3 | 61 / 60.8 / 60.7 | 59.5 / 59.3 / 59 | 58.4 / 58.1 / 57.7 |
+| largest DNL (LSB) | 0.052 / 0.138 / 0.52 | 0.287 / 0.347 / 0.444 | 0.578 / 0.643 / 0.778 | 0.175 / 0.474 / 0.962 |
+| untrimmed offset (LSB) | -13.48 to +4.89, median -0.67 | -13.24 to +5.70, median -0.84 | -13.67 to +5.02, median -0.68 | -16.38 to +6.60, median -0.50 |
+| offset step (LSB) | 0.016 / 0.04 / 0.096 | 0.008 / 0.048 / 0.192 | 0.016 / 0.08 / 0.224 | 0.048 / 0.728 / 2.06 |
+| noise estimate with kT/C, no mismatch (noise bench, LSB rms) | 0.244 | 0.148 | 0.256 | 0.337 |
 
 ## Curves
 
 ![Spectrum of the model at its worst corner](model_spectrum.png)
 
-The model's near-Nyquist full-scale sine at its worst SNDR corner. It is drawn by scripts/plot_spectrum.py (`make doc`) from the model bench's record of the CI run above (run dormsar, ff_hot): 56.38 dB SNDR, 9.07 bit ENOB, input at 2.489 MHz in bin 2039 of 4096 conversions.
+The model's near-Nyquist full-scale sine at its worst SNDR corner. It is drawn by scripts/plot_spectrum.py (`make doc`) from the model bench's record of the CI run above (run dormsar, ff_hot): 58.22 dB SNDR, 9.38 bit ENOB, input at 2.489 MHz in bin 2039 of 4096 conversions.
 
 ![DNL and INL of the worst draw](model_transfer.png)
 
-DNL and INL of the worst of the 20 mismatch draws at tt, from the model's slow ramp. It is drawn by scripts/plot_transfer.py from the same run's draws. The worst draw (tt sample 1) has a DNL of 0.111 LSB, an INL of 0.091 LSB and no missing codes.
+DNL and INL of the worst of the 20 mismatch draws at every corner, from the model's slow ramp. It is drawn by scripts/plot_transfer.py from the same run's draws. The worst draw (ff_hot sample 17) has a DNL of 0.962 LSB, an INL of 0.953 LSB and no missing codes.
 
 ![One conversion on transistors](conversion_tt.png)
 
-One conversion of the transistor sine run at tt: both top plates, rdy and conv. It is drawn by scripts/plot_conversion.py from the sine bench's tt record of the same run, for the conversion at 3.70 us (103.8 ns, code 963). The top plates step down monotonically and return to tracking when conv falls.
+One conversion of the transistor sine run at tt: both top plates, rdy and conv. It is drawn by scripts/plot_conversion.py from the sine bench's tt record of the same run, for the conversion at 3.70 us (99.7 ns, code 964). The top plates step down monotonically and return to tracking when conv falls.
 
 ![Drawn core](core_layout.png)
 
-The drawn core, 39.5 x 66.1 um: the preamplifier's load resistors at the top, its common-centroid input pair, the latch, mirror-symmetric about the vertical axis, and the ready detector and bit-loop delay at the bottom. Picture from scripts/plot_layout.py (`make doc/core_layout.png`) of the layout that `make layout` writes.
+The drawn core, 40.3 x 61.4 um: the preamplifier's load resistors at the top, its common-centroid input pair in a well of its own, the latch, mirror-symmetric about the vertical axis, and the ready detector and bit-loop delay at the bottom. Picture from scripts/plot_layout.py (`make doc/core_layout.png`) of the layout that `make layout` writes.
 
 ## Integration notes
 
@@ -154,5 +172,6 @@ The drawn core, 39.5 x 66.1 um: the preamplifier's load resistors at the top, it
 ## Open items
 
 - The sampler, the arrays and the bias block are not drawn, so the macro has no full layout yet.
-- The stretch goals of 58.5 dB SNDR and 250 uW are missed (results table). The attempts are recorded in the project's design failures.
+- The comparator's offset step and the DNL over mismatch draws at ff_hot are over the project's own limits of 0.5 and 0.8 LSB (results table).
+- The stretch goals of 58.5 dB SNDR (at ff_hot) and 250 uW are missed (results table). The attempts are recorded in the project's design failures.
 - At ff_hot the MSB driver of each array sees 2.004 V from gate to drain for a few hundred picoseconds when bit 7 steps down, against the 1.95 V that every device is held to (top-level sine run k_kick_sine_ffhot, outside CI). It is open, with no row yet.

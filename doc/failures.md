@@ -205,7 +205,10 @@ The 0.35 um load body has about a third of the 0.69 um body's capacitance, which
 
 c1 costs about 10 ns at ss_cold. The bit-loop delay's window was 1.2 ns longer at ss_cold than at ss_hot, because the balanced inverter after the starved node trips lower at cold. An inverter that trips just above the NMOS threshold moves the other way with temperature, so with a smaller capacitor every corner gets about the same DAC time (4.9 ns at ss_cold and ss_hot, 5.5 ns at tt and ff_hot after the logic's slowest DAC line), and the ready mirror at 12.5 uA saves a little more. Two charge pumps that shorten the late decisions' windows gave about 21 ns at ss_cold, but switched at the third or fourth decision rather than the fifth and kicked vbn, so neither was kept. The kept comparator is c1 with that delay (redrawn core: ten decisions 132.1 ns at ss_cold in signoff/core.toml, preamp bandwidth 215.7 MHz at ss_hot, alpha 0.99703 at ff_hot, noise 0.337 LSB at ff_hot and 0.244 LSB at tt by the mended window, runs rd_preamp_ss_hot, rd_alpha_ff_hot and rd_model_CORNER).
 
-Over 20 draws on the redrawn core the model's SNDR is 57.73 to 58.43 dB at ff_hot and 59.29 to 59.92 dB at tt (runs rd_model20_ff_hot and rd_model20_tt). Two rows are still missed at ff_hot. The offset step reaches 0.912 LSB in draw 7 (2 draws of 20 over 0.5 LSB, run rd_offset), and the largest DNL 0.96 LSB in draw 17 (4 of 20 over 0.8 LSB). The larger loads let the preamplifier's gain fall 4.7 % from the first decision's common mode to the last at ff_hot (2.7 % before), and a draw with 25 mV of latch offset turns that into a step of most of an LSB. With the old comparator on the core before the mends the same rows gave 0.672 LSB and 2.31 LSB (runs r_offset20_ff_hot and r_model20_ff_hot).
+Over 20 draws on the redrawn core the model's SNDR is 57.73 to 58.43 dB at ff_hot and 59.29 to 59.92 dB at tt (.ci/run of commit fa1226a, and runs rd_model20_ff_hot and rd_model20_tt before it). Two rows are still missed at ff_hot, both in that CI run. The offset step reaches 2.064 LSB in draw 13, with 14 draws of 20 over 0.5 LSB, and the largest DNL 0.96 LSB in draw 17 (4 of 20 over 0.8 LSB). With the old comparator on the core before the mends the same rows gave 0.672 LSB and 2.31 LSB (runs r_offset20_ff_hot and r_model20_ff_hot). A first offset run on the redrawn core read 0.912 LSB (run rd_offset), and neither the CI run nor a rerun of the same commit (run chk_offset, 2.064 LSB) reproduced it, so that figure is not used. The DC gain's fall with common mode at ff_hot (4.7 % with the new loads, 2.7 % before) explains only a fifth of the step. When clkl rises, the latch's tail jumps and its pair's gate capacitance lifts pop and pon together by about 0.21 V at ff_hot for the whole integration (scratch probe run kick of the comparator study). At 0 V input the preamplifier's tail sits at 0.51 V, so its pair is left with 0.11 V across it and drops into triode while the latch integrates, whereas at 0.4 V it stays saturated. The preamplifier's gain during a decision therefore falls with common mode far more than its DC gain, and a draw's latch offset reaches the input by a different amount at each decision (scratch sensitivity runs inj_GROUP, a 10 mV shift on one side of the latch pair at ff_hot: 5.00 mV at the input at 0.4 V and 6.43 mV at 0 V). The longer latch pair and the larger loads both raise that lift, which is why the new comparator widens the step at ff_hot. The fix must keep the preamplifier's pair saturated through the kick at 0 V, for example with a lower output common mode or an isolating stage between the preamplifier and the latch.
 
 ## SDC: the flatter delay's windows
 The new delay leaves the DAC lines less time after rdy, so the bitloop deck's margins against flow/constraint.sdc went negative: -0.94 ns at ss_cold, -0.19 ns at ss_hot and -0.48 ns at ff_hot on the DAC window, and rdy's shortest cycle at ff_hot fell to 8.85 ns against 9.5 ns (run rd_bitloop). The SDC now holds DAC windows of 3.4, 3.0 and 2.0 ns and an 8.8 ns rdy cycle, the flow meets them with 0.0127 ns of setup slack and 0.1536 ns of hold slack (run rd_flow), and the margins are 0.060, 0.014 and 0.015 ns (run rd_bitloop2).
+
+## CI: the draw rows' time
+With the power deck over two conversions (354 s at tt, signoff sim run i12_power) and the power-down deck over one period (105 s at ff_hot, run i12_powerdown), the clean-clone `.ci/run` of commit fa1226a still took 2433 s, with one design run of two simulator processes beside it. The model's 84 runs, nominal and 20 draws at four corners, took 12297 of the run's 18774 ngspice CPU seconds, and the later decisions' offset run in each draw has no stop and lasts 40 ns a trial. The planted fault cdac_bit7 reran the model's 20 draws at tt one after another (795 s), so the faults took 796 s against the 5 minutes aimed at. Both are open, and CI's wall time is listed in signoff/pending.
