@@ -212,3 +212,19 @@ The new delay leaves the DAC lines less time after rdy, so the bitloop deck's ma
 
 ## CI: the draw rows' time
 With the power deck over two conversions (354 s at tt, signoff sim run i12_power) and the power-down deck over one period (105 s at ff_hot, run i12_powerdown), the clean-clone `.ci/run` of commit fa1226a still took 2433 s, with one design run of two simulator processes beside it. The model's 84 runs, nominal and 20 draws at four corners, took 12297 of the run's 18774 ngspice CPU seconds, and the later decisions' offset run in each draw has no stop and lasts 40 ns a trial. The planted fault cdac_bit7 reran the model's 20 draws at tt one after another (795 s), so the faults took 796 s against the 5 minutes aimed at. Both are open, and CI's wall time is listed in signoff/pending.
+
+## comparator: the latch's kick cancelled
+A third attempt at the offset step cancels the latch's kick on the preamplifier's outputs instead of living with it. Two metal capacitors (cap_vpp_01p8x01p8_m1m2_noshield, three units a side) couple clkb, which falls as clkl rises, onto pop and pon, so that the common-mode lift of about 0.2 V that left the preamplifier's pair in triode at 0 V mostly goes away. The latch pair goes back to its old gate area at L=0.3 (W=1, two fingers a side), and the loads to l=3.9 (about 39 kohm). It was judged on a copy of an extracted drawing of the comparator above with these devices edited in and the capacitors added (scratch copy fin, not a drawing of its own):
+
+| Figure | Comparator above, or core before this stage | Kick cancelled | Runs |
+|---|---|---|---|
+| offset step over 20 draws, ff_hot, tt, ss_cold, ss_hot | 0.672 LSB at ff_hot before this stage | 0.304, 0.192, 0.240, 0.136 LSB | y1_offset20_ffhot, fin_offset20_CORNER |
+| model over 20 draws at ff_hot: SNDR, DNL | 55.94 to 56.94 dB, 0.68 LSB before this stage | 58.01 to 58.76 dB, 0.395 LSB, no missing codes | fin_model20_ffhot |
+| model over 20 draws at tt: SNDR, DNL | | 59.25 to 60.03 dB, 0.224 LSB | fin_model20_tt |
+| noise at ff_hot, ss_hot (mended window) | 0.337, 0.256 LSB (CI of fa1226a) | 0.318, 0.229 LSB | fin_noise |
+| preamp bandwidth, ss_hot | 215.7 MHz (CI of fa1226a) | 218.5 MHz | fin_preamp |
+| alpha, ff_hot | 0.99703 | 0.997031 | fin_alpha |
+| ten decisions, ss_cold | 132.1 ns (CI of fa1226a) | 124.8 ns | fin_bitloop |
+| ready_lag, ff_hot and ss_cold | 0.80, 1.045 ns | 0.794, 1.045 ns | fin_ready |
+
+It meets offset_step_corners and dnl_draws at ff_hot on that netlist. It is not in the product yet, because layout/core.py does not draw the VPP capacitors, and LVS of the present drawing would stop on them. The two capacitors must be mirror images with matched clkb wiring, placed by the latch's input pair: each swings 1.9 V onto about 25 fF, so 0.1 fF of imbalance kicks about 8 mV into the preamplifier's outputs at every decision. Each fF on pop or pon costs about 11 MHz of preamp bandwidth at ss_hot (run finc_preamp), so the drawing may add about 1.6 fF to each.
