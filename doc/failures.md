@@ -228,3 +228,7 @@ A third attempt at the offset step cancels the latch's kick on the preamplifier'
 | ready_lag, ff_hot and ss_cold | 0.80, 1.045 ns | 0.794, 1.045 ns | fin_ready |
 
 It meets offset_step_corners and dnl_draws at ff_hot on that netlist. It is not in the product yet, because layout/core.py does not draw the VPP capacitors, and LVS of the present drawing would stop on them. The two capacitors must be mirror images with matched clkb wiring, placed by the latch's input pair: each swings 1.9 V onto about 25 fF, so 0.1 fF of imbalance kicks about 8 mV into the preamplifier's outputs at every decision. Each fF on pop or pon costs about 11 MHz of preamp bandwidth at ss_hot (run finc_preamp), so the drawing may add about 1.6 fF to each.
+
+The same circuit with the latch pair at L=0.35 (scratch copy fz) goes a little further. The offset step over 20 draws is 0.336 LSB at ff_hot, 0.176 at tt, 0.240 at ss_cold and 0.112 at ss_hot (runs z1_offset20_ffhot and fz_offset20_CORNER). Over 20 draws at ff_hot the model's SNDR is 58.04 to 59.16 dB, with a DNL of 0.410 LSB and no missing codes (fz_model20_ffhot). The nominal SNDR is 58.63, 60.05, 59.93 and 61.06 dB at ff_hot, tt, ss_hot and ss_cold (fz_model), which meets the stretch row at every corner. Noise is 0.307 LSB at ff_hot (fz_noise), preamp bandwidth 216.9 MHz at ss_hot (fz_preamp), and ten decisions take 127.9 ns at ss_cold (fz_bitloop). The sine run at ss_cold converts within 125.7 ns (fz_sine_sscold). The sine runs at the other corners, the wake and power-down benches and a drawing were not run for fz.
+
+Two points came out of this study and no row checks either yet. The model's settle term holds only while the window from rdy to the next clkl, less the logic's rdy-to-DAC-line delay, is at least 4.6 ns (5.04 ns in fz, with 2.5 to 2.9 ns of routed logic at the slow corners). vbn also moves by about ±50 mV at every decision, which decoupling in the bias block might steady. That was not tried.
