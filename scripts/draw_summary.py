@@ -2,13 +2,16 @@
 """Least, median and worst of the model's and offset bench's figures over the draws at each corner."""
 
 import argparse
-import re
 import statistics
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dormsar.measure import RecordError  # noqa: E402
+from dormsar.model import figure as printed_figure  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # figure, bench, log, label, the worse direction
 FIGURES = (
@@ -20,29 +23,25 @@ FIGURES = (
 )
 
 
-def printed(log):
-    """The name = value lines of a bench log; a missing log stops the summary."""
+def read_log(log):
+    """A bench log's text; a missing log stops the summary."""
     if not log.is_file():
         raise SystemExit(f"error: {log} is missing")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return values
+    return log.read_text(errors="replace")
+
+
+def printed(log, name):
+    try:
+        return printed_figure(read_log(log), name, log)
+    except RecordError as error:
+        raise SystemExit(f"error: {error}") from None
 
 
 def draws(spec, bench, corner, log, figure):
     folders = sorted(spec.glob(f"{bench}/{corner}_sample_*"))
     values = []
     for folder in folders:
-        found = printed(folder / log)
-        if figure not in found:
-            raise SystemExit(f"error: {folder / log} prints no {figure}")
-        values.append(found[figure])
+        values.append(printed(folder / log, figure))
     return values
 
 
@@ -73,9 +72,7 @@ def main():
 
     cells = []
     for corner in CORNERS:
-        noise = printed(spec / f"noise/{corner}/command.log").get("total_lsb")
-        if noise is None:
-            raise SystemExit(f"error: the noise bench's {corner} run prints no total_lsb")
+        noise = printed(spec / f"noise/{corner}/command.log", "total_lsb")
         cells.append(f"{noise:.3g}")
     print("| noise estimate with kT/C, no mismatch (noise bench, LSB rms) | " + " | ".join(cells) + " |")
     return 0
