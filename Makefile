@@ -107,8 +107,14 @@ $(LOGIC)/sar_cosim.so: $(COSIM_RTL)
 $(LOGIC)/sar_cosim.spice: $(LOGIC)/sar_cosim.so scripts/logic/write_cosim_spice.py $(LOGIC_SCRIPTS)
 	python3 scripts/logic/write_cosim_spice.py $(LOGIC)/sar_cosim.so $@
 
-$(LOGIC)/sar_gates.spice: $(FLOW)/routed.stamp scripts/logic/write_gates_spice.py $(LOGIC_SCRIPTS)
-	python3 scripts/logic/write_gates_spice.py $(ROUTED)/6_final.v $(ROUTED)/6_final.spef $@
+# The routed netlist's kit cells as signoff extracts them from the kit's layouts, with junction areas
+# and the cells' own capacitances. signoff's benches simulate the same netlists, since
+# signoff/dormsar.toml lists each of these cells with parasitics = "c".
+$(LOGIC)/cells.spice: $(FLOW)/routed.stamp signoff/dormsar.toml scripts/logic/kit_cells.py
+	python3 scripts/logic/kit_cells.py $(ROUTED)/6_final.v signoff/dormsar.toml $@
+
+$(LOGIC)/sar_gates.spice: $(FLOW)/routed.stamp $(LOGIC)/cells.spice scripts/logic/write_gates_spice.py $(LOGIC_SCRIPTS)
+	python3 scripts/logic/write_gates_spice.py $(ROUTED)/6_final.v $(ROUTED)/6_final.spef $(LOGIC)/cells.spice $@
 
 # Logic checks
 logic-check: logic-bench logic-reset logic-smoke logic-gates-smoke

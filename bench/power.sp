@@ -1,4 +1,4 @@
-* dormsar power at 5 MS/s, logic as kit cells
+* dormsar power at 5 MS/s, logic on extracted kit cells
 .include circuit/dormsar.sp
 .include build/logic/sar_gates.spice
 .include bench/fixture/power.sp
@@ -10,13 +10,11 @@ Ven en_source 0 pwl(0 0 50n 0 50.5n {vdd})
 .csparam vref_volts = {vref}
 
 .save i(vvdda) i(vvddd) i(vref) i(vibias) valid
-* Step cap 0.2 ns. At tt the five periods from 500 to 1500 ns read 280.63 uW with this cap
-* (.ci/run of commit e921edc) against 275.29 uW with 0.1 ns (.ci/run of commit 5a6b981), so this
-* cap reads about 2 % higher. A 1 ns cap stalls the self-timed loop in simulation (scratch ngspice
-* run pwc_1n: no conversion, cmp rings above the supply).
-* Two periods from the first conversion keep the run near 7 minutes. The power of one conversion
-* moves with its code, from 263 to 292 uW at tt, and 300 to 700 ns reads 276.91 uW where 500 to
-* 1500 ns reads 280.67 uW in the same run (scratch copy phsa2 of the tt run above).
+* Step cap 0.2 ns. At tt the first two conversions (300 to 700 ns) read 362.61 uW with this cap
+* against 364.14 uW with 0.1 ns (signoff sim run power_cells and its scratch copy p01). A 1 ns
+* cap stalls the self-timed loop in simulation (scratch ngspice run pwc_1n: no conversion, cmp
+* rings above the supply).
+* Two periods from the first conversion keep the run near 15 minutes.
 .tran 0.2n 700n
 
 .control

@@ -1,4 +1,4 @@
-* dormsar power-down current, enable low, clock running, logic as kit cells
+* dormsar power-down current, enable low, clock running, logic on extracted kit cells
 .include circuit/dormsar.sp
 .include build/logic/sar_gates.spice
 .include bench/fixture/power.sp
@@ -8,10 +8,11 @@ Ven en_source 0 0
 
 .save i(vvdda) i(vvddd) i(vref) i(vibias)
 * Step cap 0.2 ns, as in the power deck. The vddd current at ff_hot, the clock edges' charge,
-* reads 0.902, 0.934 and 0.941 uA with caps of 0.1, 0.2 and 1 ns (signoff sim runs pd_base,
-* n_powerdown, pd_v1), within 5 % of each other and far under the row's limit.
+* reads 1.145, 1.255 and 1.257 uA with caps of 0.1, 0.2 and 1 ns (scratch copies pd01 and pd1
+* of signoff sim run powerdown_cells), so this cap reads about 10 % above 0.1 ns, far under the
+* row's limit.
 * One period after the first is enough: at ff_hot each of the five periods from 200 to 1200 ns
-* reads 1.2075 or 1.2076 uA (scratch copy pdhsa of the powerdown run of .ci/run of commit e921edc).
+* reads 1.5252 or 1.5253 uA (scratch copy pd5 of the run powerdown_cells).
 .tran 0.2n 400n
 
 .control
