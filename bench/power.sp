@@ -15,6 +15,8 @@ Ven en_source 0 pwl(0 0 50n 0 50.5n {vdd})
 * cap stalls the self-timed loop in simulation (scratch ngspice run pwc_1n: no conversion, cmp
 * rings above the supply).
 * Two periods from the first conversion keep the run near 15 minutes.
+* The power of one conversion moves with its code: 500 to 1500 ns reads 370.83 uW where 300 to
+* 700 ns reads 362.88 uW in the same run (scratch copy p5 of the run power_cells).
 .tran 0.2n 700n
 
 .control

@@ -247,8 +247,8 @@ Review of the drawn core, the model, the routed logic and the datasheet
 The drawn core, its extraction, the model and the routed logic were reviewed after the first
 datasheet (clean-clone CI run of commit 2fd470d), with the model and offset benches over 20 draws
 at ff_hot and a reading of the layout scripts and the extracted netlist. The cases below are
-those that the comparator and the redrawn core answer. The logic's cases (W3, W8 to W12 and W16)
-come with the rebuilt logic.
+those that the comparator and the redrawn core answer, and W17, which the power benches answer.
+The logic's cases (W3, W8 to W12 and W16) come with the rebuilt logic.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +319,8 @@ come with the rebuilt logic.
      - Mirrored and crossed wiring instead of shields. The capacitance on pop and pon rose by
        about 0.4 fF and the bandwidth fell from 217.6 to 209.0 MHz at ss_hot.
      - row preamp_bandwidth on the extracted core
+   * - W17
+     - The power decks ran the logic on the kit's plain cell netlists, without junction areas
+       or internal capacitance, 85 uW low at tt.
+     - signoff simulates the cells extracted from the kit's layouts.
+     - rows power, powerdown_current, power_logic, powerdown_logic

@@ -8,7 +8,7 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25, 2433 s wall time on 8 cores, with one design run of two simulator processes beside it), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: two of the project's own rows over 20 draws at every corner, the offset step and the DNL, are missed at ff_hot and stand in `signoff/pending` with their attempts in doc/failures.md. The last row is signoff/core.toml's. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR (at ff_hot) and the stretch power are missed. The power deck averages the first two conversions at a 0.2 ns step cap. Over the same run's five conversions from 500 to 1500 ns a copy of the deck read 280.67 uW where the first two read 276.91 uW (scratch copy phsa2 of the tt power run of commit e921edc), because the power of one conversion moves with its code, and a 0.2 ns cap reads about 2 % more than 0.1 ns. The datasheet is doc/datasheet.md.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25, 2433 s wall time on 8 cores, with one design run of two simulator processes beside it), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: two of the project's own rows over 20 draws at every corner, the offset step and the DNL, are missed at ff_hot and stand in `signoff/pending` with their attempts in doc/failures.md. The last row is signoff/core.toml's. The power and power-down rows and the logic's part of each come instead from the signoff sim runs power_cells (tt) and powerdown_cells (ff_hot) of commit 102de72, which simulate the routed logic's kit cells as extracted from the kit's layouts. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR (at ff_hot) and the stretch power are missed. The power deck averages the first two conversions at a 0.2 ns step cap, which reads 0.4 % below a 0.1 ns cap (364.14 uW in scratch copy p01 of the run power_cells). Over five conversions from 500 to 1500 ns a copy of the deck read 370.83 uW where its first two read 362.88 uW (scratch copy p5 of the run power_cells), because the power of one conversion moves with its code. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -17,21 +17,23 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit f
 | longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 122.36 | ns | ss_cold | 89.287 | 122.36 | met on the schematic |
 | model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0079 | LSB | ff_hot | 0 | 0.0079 | met on the schematic |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2052 | uA | ff_hot | 1.2052 | 1.2052 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.5252 | uA | ff_hot | 1.5252 | 1.5252 | met on the schematic |
 | input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.25605 | LSB | ss_hot | 0.25605 | 0.25605 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 58.221 | dB | ff_hot | 58.221 | 60.855 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 58.221 | dB | ff_hot | 58.221 | 60.855 | missed on the schematic (stretch) |
 | largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.51994 | LSB | tt sample 11 | 0.051981 | 0.51994 | met on the schematic |
 | missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | untrimmed input-referred offset, reported and not bounded | no limit | 2.296 | LSB | tt sample 1 | -13.48 | 4.888 | measured on the schematic (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 277.83 | uW | tt | 277.83 | 277.83 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 277.83 | uW | tt | 277.83 | 277.83 | missed on the schematic (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 362.61 | uW | tt | 362.61 | 362.61 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 362.61 | uW | tt | 362.61 | 362.61 | missed on the schematic (stretch) |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.0127 | ns | tt | 0.0127 | 0.0127 | met |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1536 | ns | tt | 0.1536 | 0.1536 | met |
 | router violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| vddd pin at 5 MS/s, the routed logic's part of the power row, reported and not bounded | no limit | 220.91 | uW | tt | 220.91 | 220.91 | measured on the schematic (stretch) |
+| vddd pin with enable low and the clock running, the logic's part of the power-down row, reported and not bounded | no limit | 1.255 | uA | ff_hot | 1.255 | 1.255 | measured on the schematic (stretch) |
 | codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99703 |  | ff_hot | 0.99703 | 0.9978 | met on the schematic |
 | largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
@@ -155,7 +157,7 @@ With en low the logic is cleared and its clock gated, the bias lines go to their
 
 The bench `flow` (`bench/flow.sh`) times the routed netlist with its SPEF in OpenSTA at each slow and fast Liberty corner of the kit, one at a time, with a 5% derate, and prints the worst setup and hold slack, and the router's violation count from its DRC report. The planted fault flow_slow_corner leaves the slow corner out of the flow's corners, so the flow repairs at the fast corner alone, and setup_slack fails.
 
-The logic's output delays in the transistor benches come from OpenSTA on the routed netlist and its SPEF at each corner's nearest sky130_fd_sc_hd Liberty, with the SDC's port loads (`build/logic/timing/`). The power and power-down decks use the routed netlist as the kit's standard cells, with each net's wire capacitance from the SPEF (`build/logic/sar_gates.spice`).
+The logic's output delays in the transistor benches come from OpenSTA on the routed netlist and its SPEF at each corner's nearest sky130_fd_sc_hd Liberty, with the SDC's port loads (`build/logic/timing/`). The power and power-down decks use the routed netlist on the kit's standard cells, with each net's wire capacitance from the SPEF (`build/logic/sar_gates.spice`). Each cell is simulated as Magic extracts it from the kit's own layout, with its junction areas and perimeters and its internal capacitances, which the kit's SPICE netlists leave out. signoff/dormsar.toml lists every cell of the routed netlist with `parasitics = "c"`, so that signoff simulates those extractions, and `scripts/logic/kit_cells.py` has signoff extract the same cells for `build/logic/cells.spice`, which the power split and the gate-level smoke run use. It stops the build when the routed netlist and that list differ, because signoff would simulate an unlisted kit cell from its plain netlist.
 
 ## Model
 

@@ -1,6 +1,6 @@
 # dormsar datasheet
 
-dormsar is a 10-bit, 5 MS/s differential successive-approximation ADC, delivered as a hard macro for SKY130 at 1.8 V. It digitises shaped pulses in pixel and strip detector readout. Each rising clock edge samples the input and starts a conversion that times itself: the comparator's own ready signal clocks each of the ten bits, and the end of the tenth bit returns the switches to tracking, so all the time not spent converting is spent sampling. Between bunch trains the enable pin drops the macro to about a microamp, and the first valid code comes from the third clock edge after enable rises.
+dormsar is a 10-bit, 5 MS/s differential successive-approximation ADC, delivered as a hard macro for SKY130 at 1.8 V. It digitises shaped pulses in pixel and strip detector readout. Each rising clock edge samples the input and starts a conversion that times itself: the comparator's own ready signal clocks each of the ten bits, and the end of the tenth bit returns the switches to tracking, so all the time not spent converting is spent sampling. Between bunch trains the enable pin drops the macro to about 1.5 uA, and the first valid code comes from the third clock edge after enable rises.
 
 The macro contains bootstrapped sampling switches, two top-plate-sampled binary cap_mim_m3_1 arrays with monotonic switching, a PMOS-input preamplifier, a StrongARM latch with an XOR ready detector and a current-starved bit-loop delay, a power-down bias mirror, and the SAR logic in sky130_fd_sc_hd cells. It needs a 0.8 V reference, a 10 uA bias current and a 5 MHz clock from the chip.
 
@@ -44,7 +44,7 @@ Every result was simulated at four corners: tt (typical models, 1.8 V, 27 C), ss
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for the drawn core's configuration and SIGNOFF OPEN for the converter's: the offset step and the DNL over 20 draws at ff_hot are missed, and are open items. The last row is from the drawn core's own configuration. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for the drawn core's configuration and SIGNOFF OPEN for the converter's: the offset step and the DNL over 20 draws at ff_hot are missed, and are open items. The last row is from the drawn core's own configuration. The power and power-down rows and the logic's part of each come instead from the signoff sim runs power_cells (tt) and powerdown_cells (ff_hot) of commit 102de72, which simulate the routed logic's kit cells as extracted from the kit's layouts. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,21 +53,23 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit f
 | longest conversion in the 32-sample sine record, transistors with the extracted core | at most 140 | 122.36 | ns | ss_cold | 89.287 | 122.36 | met on the schematic |
 | model rms code error against the transistors' on the same 32-sample sine | at most 0.3 | 0.0079 | LSB | ff_hot | 0 | 0.0079 | met on the schematic |
 | code of the third sampling edge after enable rises against its settled value, DC input, transistors | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.2052 | uA | ff_hot | 1.2052 | 1.2052 | met on the schematic |
+| supply and reference pins with enable low and the clock running, transistors | at most 5 | 1.5252 | uA | ff_hot | 1.5252 | 1.5252 | met on the schematic |
 | input-referred noise, estimate from .noise of the extracted preamplifier and latch plus kT/C | at most 0.45 | 0.25605 | LSB | ss_hot | 0.25605 | 0.25605 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner | at least 56 | 58.221 | dB | ff_hot | 58.221 | 60.855 | met on the schematic |
 | near-Nyquist sine at the converter's own full scale, model, worst corner (stretch) | at least 58.5 | 58.221 | dB | ff_hot | 58.221 | 60.855 | missed on the schematic (stretch) |
 | largest DNL magnitude, model, worst of 20 fixed-seed mismatch draws | at most 0.8 | 0.51994 | LSB | tt sample 11 | 0.051981 | 0.51994 | met on the schematic |
 | missing codes, model, worst of 20 fixed-seed mismatch draws | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | untrimmed input-referred offset, reported and not bounded | no limit | 2.296 | LSB | tt sample 1 | -13.48 | 4.888 | measured on the schematic (stretch) |
-| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 277.83 | uW | tt | 277.83 | 277.83 | met on the schematic |
-| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 277.83 | uW | tt | 277.83 | 277.83 | missed on the schematic (stretch) |
+| all supply, reference and bias pins at 5 MS/s, logic included, transistors | at most 400 | 362.61 | uW | tt | 362.61 | 362.61 | met on the schematic |
+| all supply, reference and bias pins at 5 MS/s (stretch) | at most 250 | 362.61 | uW | tt | 362.61 | 362.61 | missed on the schematic (stretch) |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes converted and checked by the logic bench | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | output bits unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.0127 | ns | tt | 0.0127 | 0.0127 | met |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1536 | ns | tt | 0.1536 | 0.1536 | met |
 | router violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| vddd pin at 5 MS/s, the routed logic's part of the power row, reported and not bounded | no limit | 220.91 | uW | tt | 220.91 | 220.91 | measured on the schematic (stretch) |
+| vddd pin with enable low and the clock running, the logic's part of the power-down row, reported and not bounded | no limit | 1.255 | uA | ff_hot | 1.255 | 1.255 | measured on the schematic (stretch) |
 | codes of 0 or 1023 where the driven input lies more than 3 LSB inside the nominal range, sine record | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | DAC attenuation by the top-plate parasitic, sampler, arrays and core on the top plates | at least 0.997 | 0.99703 |  | ff_hot | 0.99703 | 0.9978 | met on the schematic |
 | largest gate-source, gate-drain or drain-source voltage of any sampler device, full-scale run | at most 1.95 | 1.9298 | V | ff_hot | 1.7469 | 1.9298 | met on the schematic |
@@ -109,7 +111,7 @@ A rising clk edge that arrives while conv is still high is ignored. The conversi
 
 ## Power-down and wake-up
 
-With en low the logic is cleared and its clock gated, the bias lines go to their off rails and the ibias path opens. The macro then draws 1.21 uA from vdda, vddd and vref together at ff_hot, the worst corner for leakage, with the clock running (powerdown row, CI run above): 0.27 uA from vdda and 0.93 uA from vddd, mostly the charge of the clock's edges.
+With en low the logic is cleared and its clock gated, the bias lines go to their off rails and the ibias path opens. The macro then draws 1.53 uA from vdda, vddd and vref together at ff_hot, the worst corner for leakage, with the clock running (powerdown row, signoff sim run powerdown_cells of commit 102de72): 0.27 uA from vdda and 1.25 uA from vddd, mostly the charge of the clock's edges.
 
 en is sampled by clk. Counting E1 as the first rising clk edge at least 2 ns after en rises:
 
@@ -123,7 +125,7 @@ The bias lines settle within 1 % in 39.2 ns after en rises (biaswake deck at ss_
 
 ## Power
 
-At 5 MS/s and tt, with a near-Nyquist full-scale sine, the macro takes 277.8 uW from all its pins (power row, CI run above): 95.3 uW from vdda, 135.9 uW from vddd, 28.7 uW from vref and 17.9 uW at the ibias pin. The power deck averages the first two conversions with its step capped at 0.2 ns. The power of one conversion moves with its code (263 to 292 uW at tt in scratch copy phsa2 of the power run of commit e921edc, before the comparator changed), and the cap reads about 2 % more than 0.1 ns, which the README quantifies. The split by block comes from a copy of the power deck with each block on its own supply, run beside that CI run's power folder by scripts/power_split.py (`make doc`), whose blocks add up to the vdda pin within 0.04 %: samplers 9.1 uW, core 68.4 uW, bias 17.8 uW, DAC drivers and vref 28.7 uW, logic 135.8 uW and the ibias pin 17.9 uW. The logic takes half, most of it in the flops that rdy clocks ten times a conversion, the rdy clock tree and the DAC-line drivers, whose load is the cdac inverters' gates. The stretch goal of 250 uW is missed.
+At 5 MS/s and tt, with a near-Nyquist full-scale sine, the macro takes 362.6 uW from all its pins (power row, signoff sim run power_cells of commit 102de72): 95.0 uW from vdda, 220.9 uW from vddd, 28.8 uW from vref and 17.9 uW at the ibias pin. The logic's kit cells are simulated as Magic extracts them from the kit's layouts, with their junction areas and internal capacitances, and each routed net carries its wire capacitance from the routed layout. The power deck averages the first two conversions with its step capped at 0.2 ns, which reads 0.4 % below a 0.1 ns cap (364.1 uW, scratch copy p01 of that run). The power of one conversion moves with its code: over five conversions from 500 to 1500 ns a copy of the deck read 370.8 uW where its first two read 362.9 uW (scratch copy p5 of that run). The split by block comes from a copy of the power deck with each block on its own supply, run beside that power run's folder by scripts/power_split.py (`make doc`) on the same extracted cells, whose blocks add up to the vdda pin within 0.03 %: samplers 9.2 uW, core 68.1 uW, bias 17.8 uW, DAC drivers and vref 28.8 uW, logic 221.1 uW and the ibias pin 17.9 uW. The logic takes about 60 %, most of it in the flops that rdy clocks ten times a conversion, the rdy clock tree and the DAC-line drivers, whose load is the cdac inverters' gates. The stretch goal of 250 uW is missed.
 
 ![Power by block](power_split.png)
 
