@@ -247,8 +247,9 @@ Review of the drawn core, the model, the routed logic and the datasheet
 The drawn core, its extraction, the model and the routed logic were reviewed after the first
 datasheet (clean-clone CI run of commit 2fd470d), with the model and offset benches over 20 draws
 at ff_hot and a reading of the layout scripts and the extracted netlist. The cases below are
-those that the comparator and the redrawn core answer, and W17, which the power benches answer.
-The logic's cases (W3, W8 to W12 and W16) come with the rebuilt logic.
+those that the comparator and the redrawn core answer, W17, which the power benches answer,
+and W18, which the documents answer. The logic's cases (W3, W8 to W12 and W16) come with the
+rebuilt logic.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +325,8 @@ The logic's cases (W3, W8 to W12 and W16) come with the rebuilt logic.
        or internal capacitance, 85 uW low at tt.
      - signoff simulates the cells extracted from the kit's layouts.
      - rows power, powerdown_current, power_logic, powerdown_logic
+   * - W18
+     - The documents left out that the routed logic's sampling instant alternates between odd
+       and even periods, and that en must be low at power-up, with no power-on reset.
+     - Stated in the README and the datasheet.
+     - no test, documents only

@@ -8,7 +8,7 @@ The analog blocks are hand-written SPICE on the SKY130 kit's devices, one block 
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25, 2433 s wall time on 8 cores, with one design run of two simulator processes beside it), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: two of the project's own rows over 20 draws at every corner, the offset step and the DNL, are missed at ff_hot and stand in `signoff/pending` with their attempts in doc/failures.md. The last row is signoff/core.toml's. The power and power-down rows and the logic's part of each come instead from the signoff sim runs power_cells (tt) and powerdown_cells (ff_hot) of commit 102de72, which simulate the routed logic's kit cells as extracted from the kit's layouts. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Rows marked stretch are goals and gate nothing: the stretch SNDR (at ff_hot) and the stretch power are missed. The power deck averages the first two conversions at a 0.2 ns step cap, which reads 0.4 % below a 0.1 ns cap (364.14 uW in scratch copy p01 of the run power_cells). Over five conversions from 500 to 1500 ns a copy of the deck read 370.83 uW where its first two read 362.88 uW (scratch copy p5 of the run power_cells), because the power of one conversion moves with its code. The datasheet is doc/datasheet.md.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25, 2433 s wall time on 8 cores, with one design run of two simulator processes beside it), which ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/dormsar.toml: two of the project's own rows over 20 draws at every corner, the offset step and the DNL, are missed at ff_hot and stand in `signoff/pending` with their attempts in doc/failures.md. The last row is signoff/core.toml's. The power and power-down rows and the logic's part of each come instead from the signoff sim runs power_cells (tt) and powerdown_cells (ff_hot) of commit 102de72, which simulate the routed logic's kit cells as extracted from the kit's layouts. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. The sine rows and the model sample at the same instant in every period, because the logic is co-simulated with one delay an output. In the routed logic smp falls through the rising edge of start in one period and its falling edge in the next, so the sampling instant alternates between odd and even periods. These rows leave that out. It adds a tone at fs/2 - fin and raises the sine record's error. Rows marked stretch are goals and gate nothing: the stretch SNDR (at ff_hot) and the stretch power are missed. The power deck averages the first two conversions at a 0.2 ns step cap, which reads 0.4 % below a 0.1 ns cap (364.14 uW in scratch copy p01 of the run power_cells). Over five conversions from 500 to 1500 ns a copy of the deck read 370.83 uW where its first two read 362.88 uW (scratch copy p5 of the run power_cells), because the power of one conversion moves with its code. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The comparator sits above the bit loop, 40.3 x 61.4 um in all (2473 um² of draw
 | vref | in | 0.8 V reference that supplies the DAC drivers, driven through 10 ohm |
 | ibias | in | 10 uA into the macro. With en high it is sunk by an NMOS diode at about 0.8 V. With en low the path is opened, so the pin draws no current and rises to the feeding source's supply, which must therefore be a current source on vdda (a PMOS mirror) and not one that can force a higher voltage |
 | clk | in | 5 MHz sampling clock, the rising edge samples |
-| en | in | high to convert, low for power-down and to clear the logic. It is sampled by clk with a setup time of 2 ns |
+| en | in | high to convert, low for power-down and to clear the logic. It is sampled by clk with a setup time of 2 ns. Hold it low while the supplies rise, because the logic has no power-on reset. |
 | dout[9:0] | out | offset-binary code, changed only after a conversion. Read it at the next rising clk edge |
 | valid | out | high with each code from a conversion sampled at the third or a later rising clk edge after en rises, low after an overrun |
 | vdda, vddd | supply | 1.8 V analog and digital supplies |

@@ -16,7 +16,7 @@ The comparator, ready detector and bit-loop delay (the core) are drawn and extra
 | vref | analog in | 0.8 V reference, which supplies the DAC drivers. Drive it with at most 10 ohm. Its current is part of the conversion energy (table below) |
 | ibias | analog in | 10 uA into the macro, from a PMOS mirror on vdda. With en high the pin sits at about 0.8 V. With en low the path opens and the pin rises to the mirror's supply, so it must not be fed from a source that can force a higher voltage |
 | clk | digital in | 5 MHz sampling clock. The rising edge samples |
-| en | digital in | high to convert, low for power-down. Sampled by clk with a 2 ns setup time |
+| en | digital in | high to convert, low for power-down. Sampled by clk with a 2 ns setup time. Hold it low while the supplies rise, because the logic has no power-on reset. |
 | dout[9:0] | digital out | offset-binary code, changed only at the end of a conversion |
 | valid | digital out | high with each code from a conversion sampled at the third or a later rising clk edge after en rises, low after an overrun |
 | vdda | supply | 1.8 V analog supply |
@@ -44,7 +44,7 @@ Every result was simulated at four corners: tt (typical models, 1.8 V, 27 C), ss
 
 ## Results
 
-The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for the drawn core's configuration and SIGNOFF OPEN for the converter's: the offset step and the DNL over 20 draws at ff_hot are missed, and are open items. The last row is from the drawn core's own configuration. The power and power-down rows and the logic's part of each come instead from the signoff sim runs power_cells (tt) and powerdown_cells (ff_hot) of commit 102de72, which simulate the routed logic's kit cells as extracted from the kit's layouts. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
+The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit fa1226a with an empty HOME (2026-12-25), which ended in SIGNOFF PASS for the drawn core's configuration and SIGNOFF OPEN for the converter's: the offset step and the DNL over 20 draws at ff_hot are missed, and are open items. The last row is from the drawn core's own configuration. The power and power-down rows and the logic's part of each come instead from the signoff sim runs power_cells (tt) and powerdown_cells (ff_hot) of commit 102de72, which simulate the routed logic's kit cells as extracted from the kit's layouts. "On the schematic" means that the run also had the sampler, the arrays or the bias block as schematics. The sine rows and the model sample at the same instant in every period, because the logic is co-simulated with one delay an output. In the routed logic smp falls through the rising edge of start in one period and its falling edge in the next, so the sampling instant alternates between odd and even periods. These rows leave that out. It adds a tone at fs/2 - fin and raises the sine record's error. Every run that contains the core used its extracted netlist: the sine, wake, power, power-down, noise, alpha, ready, bit-loop, preamplifier and offset benches, and the model's block runs. Rows marked stretch are goals, and they gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The table is signoff's spec/table.md from `.ci/run` on a clean clone of commit f
 
 | Parameter | Min | Max | Unit | Note |
 |---|---|---|---|---|
-| smp falling after clk rising | 1.12 | 3.37 | ns | routed logic's output delay at ff_hot and ss_cold. The switches open on this edge, so it sets the sampling instant |
+| smp falling after clk rising | 1.12 | 3.37 | ns | routed logic's output delay at ff_hot and ss_cold. The switches open on this edge, so it sets the sampling instant. It alternates between odd and even periods. |
 | Conversion time (conv high) | 89.3 | 122.4 | ns | longest of the 32-sample sine record, least and worst corner, limit 140 ns |
 | Tracking time | 74 | | ns | the rest of the 200 ns period |
 | dout and valid change after clk rising | 91 | 128 | ns | derived: the conversion time, 1.1 to 1.9 ns from conv's fall to rdy's fall (bitloop deck on the extracted core), and the routed logic's output delay of 0.7 to 3.2 ns |
