@@ -110,7 +110,7 @@ $(LOGIC)/sar_cosim.spice: $(LOGIC)/sar_cosim.so scripts/logic/write_cosim_spice.
 # The routed netlist's kit cells as signoff extracts them from the kit's layouts, with junction areas
 # and the cells' own capacitances. signoff's benches simulate the same netlists, since
 # signoff/dormsar.toml lists each of these cells with parasitics = "c".
-$(LOGIC)/cells.spice: $(FLOW)/routed.stamp signoff/dormsar.toml scripts/logic/kit_cells.py
+$(LOGIC)/cells.spice: $(FLOW)/routed.stamp signoff/dormsar.toml scripts/logic/kit_cells.py scripts/logic/write_gates_spice.py
 	python3 scripts/logic/kit_cells.py $(ROUTED)/6_final.v signoff/dormsar.toml $@
 
 $(LOGIC)/sar_gates.spice: $(FLOW)/routed.stamp $(LOGIC)/cells.spice scripts/logic/write_gates_spice.py $(LOGIC_SCRIPTS)
